@@ -1,0 +1,4 @@
+* fill_1: rails and wells only
+.SUBCKT fill_1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

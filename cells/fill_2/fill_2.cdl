@@ -1,0 +1,4 @@
+* fill_2: rails and wells only
+.SUBCKT fill_2 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,255 @@
+# Devices
+
+namespace eval wo::device {
+    variable kinds {nmos pmos nstack pstack ptap ntap}
+    variable count 0
+    variable scratch ""
+}
+
+# Check the common arguments of every kind
+proc wo::device::arguments {kind words} {
+    variable kinds
+    if {$kind ni $kinds} {
+        wo::fail "unknown device '$kind' (known: [join $kinds {, }])"
+    }
+    set length [expr {$kind in {ptap ntap} ? "" : 0.13}]
+    set opts [wo::options "wo::device $kind" [dict create w "" l $length ng 1 m 1 x 0 y "" sd "" pitch ""] $words]
+    foreach key {w l} {
+        if {[dict get $opts $key] eq ""} {
+            wo::fail "wo::device $kind needs -$key"
+        }
+    }
+    set least [expr {$kind in {ptap ntap} ? 0.3 : 0.15}]
+    dict set opts w [wo::on_grid "wo::device $kind -w" [dict get $opts w] $least]
+    dict set opts l [wo::on_grid "wo::device $kind -l" [dict get $opts l] [expr {$kind in {ptap ntap} ? 0.3 : 0.13}]]
+    wo::whole "wo::device $kind -ng" [dict get $opts ng] 1
+    wo::whole "wo::device $kind -m" [dict get $opts m] 1
+    dict set opts x [wo::on_grid "wo::device $kind -x" [dict get $opts x]]
+    if {[dict get $opts y] ne ""} {
+        dict set opts y [wo::on_grid "wo::device $kind -y" [dict get $opts y]]
+    }
+    dict set opts sd [wo::device::spacing $kind [dict get $opts sd] [dict get $opts l]]
+    dict set opts pitch [wo::device::pitches $kind [dict get $opts pitch] [dict get $opts l] [dict get $opts ng]]
+    if {$kind in {ptap ntap nstack pstack} && [dict get $opts m] != 1} {
+        wo::fail "wo::device $kind draws one row, so -m must be 1"
+    }
+    if {$kind in {ptap ntap} && [dict get $opts ng] != 1} {
+        wo::fail "wo::device $kind has one contact area, so -ng must be 1"
+    }
+    return $opts
+}
+
+# Gate centre to contact centre, one value or a left and right pair
+proc wo::device::spacing {kind value length} {
+    set least [expr {$length / 2.0 + [wo::template::rule Cnt_f] + [wo::template::rule Cnt_a] / 2.0}]
+    if {$value eq ""} {
+        set value [wo::snap $least]
+    }
+    if {$kind in {ptap ntap}} {
+        return {}
+    }
+    if {[llength $value] ni {1 2} || ($kind in {nmos pmos} && [llength $value] != 1)} {
+        wo::fail "wo::device $kind -sd takes one value[expr {$kind in {nstack pstack} ? { or a left and right pair} : {}}], not '$value'"
+    }
+    lmap item $value {wo::on_grid "wo::device $kind -sd" $item [wo::snap $least]}
+}
+
+# Gate pitches of a stack, one value for all or one per gap
+proc wo::device::pitches {kind value length count} {
+    if {$kind ni {nstack pstack}} {
+        if {$value ne ""} {
+            wo::fail "wo::device $kind takes no -pitch"
+        }
+        return {}
+    }
+    set least [wo::snap [expr {$length + [wo::template::rule Gat_b]}]]
+    if {$value eq ""} {
+        set value $least
+    }
+    if {[llength $value] == 1} {
+        set value [lrepeat [expr {$count - 1}] $value]
+    }
+    if {[llength $value] != $count - 1} {
+        wo::fail "wo::device $kind -pitch needs one value or [expr {$count - 1}], not '$value'"
+    }
+    lmap item $value {wo::on_grid "wo::device $kind -pitch" $item $least}
+}
+
+# Lower Activ edge from the template band unless -y gives it
+proc wo::device::bottom {kind opts} {
+    if {[dict get $opts y] ne ""} {
+        return [dict get $opts y]
+    }
+    switch -- $kind {
+        nmos - nstack { return [wo::template::get nmos_bottom] }
+        pmos - pstack { return [wo::snap [expr {[wo::template::get pmos_top] - [dict get $opts w]}]] }
+        default { wo::fail "wo::device $kind needs -y" }
+    }
+}
+
+proc wo::device::need_magic {kind} {
+    if {[info commands ::magic::paint] eq ""} {
+        wo::fail "wo::device $kind draws in Magic, which is not running"
+    }
+}
+
+# Draw one device; returns a dict of um boxes (gate, poly, sd, activ)
+proc wo::device {kind args} {
+    set opts [wo::device::arguments $kind $args]
+    wo::device::need_magic $kind
+    dict set opts y [wo::device::bottom $kind $opts]
+    dict with opts {}
+    wo::say "device $kind w=$w l=$l ng=$ng m=$m at x=$x y=$y"
+    switch -- $kind {
+        nmos - pmos { return [wo::device::mos $kind $w $l $ng $m $x $y $sd] }
+        nstack - pstack { return [wo::device::stack $kind $w $l $x $y $sd $pitch] }
+        ptap - ntap { return [wo::device::tap $kind $w $l $x $y] }
+    }
+}
+
+# MOS through the kit generator, drawn in a scratch cell and flattened in place
+proc wo::device::mos {kind w l ng m x y sd} {
+    variable count
+    set target [::magic::cellname list self]
+    set name wo_scratch_[incr count]
+    set folder [wo::cell::scratch_folder]
+    set generator [expr {$kind eq "nmos" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+    set parameters [dict merge [${generator}_defaults] [dict create \
+        w $w l $l nf $ng m $m guard 0 topc 0 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0 \
+        gate_to_diffcont [wo::snap [expr {$sd - $l / 2.0}]]]]
+
+    # draw at the origin and read the shapes back
+    ::magic::cellname create $name
+    ::magic::load $name
+    ${generator}_draw $parameters
+    set path [file join $folder $name.mag]
+    ::magic::save $path
+    set rects [wo::mag_rects $path]
+
+    # keep only the contact metal and leave the wells to the template
+    foreach box [wo::lookup $rects metal1] {
+        wo::erase metal1 $box
+    }
+    foreach box [wo::lookup $rects nwell] {
+        wo::erase nwell $box
+    }
+    ::magic::save $path
+    set gate_layer [expr {$kind eq "nmos" ? "nmos" : "pmos"}]
+    set diff_layer [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
+    set contact_layer [expr {$kind eq "nmos" ? "ndiffc" : "pdiffc"}]
+    set gates [lsort -real -index 0 [dict get $rects $gate_layer]]
+    set activ [wo::device::extent [concat [dict get $rects $diff_layer] [dict get $rects $contact_layer] $gates]]
+    set dx [expr {$x - [lindex [wo::centre [lindex $gates 0]] 0]}]
+    set dy [expr {$y - [lindex $activ 1]}]
+
+    # place and flatten into the target cell
+    ::magic::load $target
+    ::magic::box values [wo::snap $dx]um [wo::snap $dy]um [wo::snap $dx]um [wo::snap $dy]um
+    ::magic::getcell $name child 0 0 parent [wo::snap $dx]um [wo::snap $dy]um
+    ::magic::identify ${name}_use
+    ::magic::flatten -doinplace ${name}_use
+    if {[llength [::magic::instance list children]] > 0} {
+        wo::fail "device $name was not flattened into $target"
+    }
+    ::magic::cellname delete $name
+
+    # endcaps on the contact metal
+    set sd {}
+    foreach box [lsort -real -index 0 [dict get $rects $contact_layer]] {
+        lappend sd [wo::device::endcaps [wo::shift $box $dx $dy]]
+    }
+    return [dict create \
+        gate [lmap box $gates {wo::shift $box $dx $dy}] \
+        poly [lmap box [lsort -real -index 0 [dict get $rects poly]] {wo::shift $box $dx $dy}] \
+        sd $sd \
+        activ [wo::shift $activ $dx $dy]]
+}
+
+# Metal1 over a contact area, with endcaps where the cut squares reach its ends
+proc wo::device::endcaps {box} {
+    set cut [wo::template::rule Cnt_a]
+    set space [wo::template::rule Cnt_b]
+    set cap [wo::template::rule M1_c1]
+    lassign $box x1 y1 x2 y2
+    set height [expr {$y2 - $y1}]
+    set count [expr {int(($height + $space + 1e-6) / ($cut + $space))}]
+    set margin [expr {($height - $count * $cut - ($count - 1) * $space) / 2.0}]
+    if {$margin < $cap - 1e-6} {
+        set grow [expr {$cap - $margin}]
+        set box [list $x1 [wo::snap [expr {$y1 - $grow}]] $x2 [wo::snap [expr {$y2 + $grow}]]]
+        wo::paint metal1 $box
+    }
+    return $box
+}
+
+proc wo::device::extent {boxes} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach box $boxes {
+        lassign $box a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    list $x1 $y1 $x2 $y2
+}
+
+# Series stack with uncontacted diffusion between its gates
+proc wo::device::stack {kind w l x y sd pitch} {
+    set cut [wo::template::rule Cnt_a]
+    set surround [wo::template::rule Cnt_c]
+    set extension [wo::template::rule Gat_c]
+    set diff [expr {$kind eq "nstack" ? "ndiff" : "pdiff"}]
+    set contact [expr {$kind eq "nstack" ? "ndiffc" : "pdiffc"}]
+    set top [wo::snap [expr {$y + $w}]]
+    lassign [concat $sd $sd] left_sd right_sd
+
+    # gate centres
+    set centres [list $x]
+    foreach step $pitch {
+        lappend centres [wo::snap [expr {[lindex $centres end] + $step}]]
+    }
+
+    # diffusion, then gates over it
+    set left [wo::snap [expr {$x - $left_sd}]]
+    set right [wo::snap [expr {[lindex $centres end] + $right_sd}]]
+    set half [expr {$cut / 2.0}]
+    set activ [list [wo::snap [expr {$left - $half - $surround}]] $y [wo::snap [expr {$right + $half + $surround}]] $top]
+    wo::paint $diff $activ
+    set gates {}
+    set polys {}
+    foreach centre $centres {
+        set x1 [wo::snap [expr {$centre - $l / 2.0}]]
+        set x2 [wo::snap [expr {$centre + $l / 2.0}]]
+        lappend gates [list $x1 $y $x2 $top]
+        set poly [list $x1 [wo::snap [expr {$y - $extension}]] $x2 [wo::snap [expr {$top + $extension}]]]
+        wo::paint poly $poly
+        lappend polys $poly
+    }
+
+    # end contacts
+    set sd {}
+    foreach centre [list $left $right] {
+        set box [list [wo::snap [expr {$centre - $half}]] [wo::snap [expr {$y + $surround}]] \
+            [wo::snap [expr {$centre + $half}]] [wo::snap [expr {$top - $surround}]]]
+        wo::paint $contact $box
+        lappend sd [wo::device::endcaps $box]
+    }
+    return [dict create gate $gates poly $polys sd $sd activ $activ]
+}
+
+# Well or substrate tie: Activ of w by l with its lower left corner at x, y
+proc wo::device::tap {kind w l x y} {
+    set surround [dict get [wo::template::rules] Cnt_c]
+    set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "ptap" ? "psc" : "nsc"}]
+    set activ [list $x $y [wo::snap [expr {$x + $w}]] [wo::snap [expr {$y + $l}]]]
+    wo::paint $diff $activ
+    lassign $activ x1 y1 x2 y2
+    set cut [list [wo::snap [expr {$x1 + $surround}]] [wo::snap [expr {$y1 + $surround}]] \
+        [wo::snap [expr {$x2 - $surround}]] [wo::snap [expr {$y2 - $surround}]]]
+    wo::paint $contact $cut
+    lassign $cut x1 y1 x2 y2
+    set metal [list [wo::snap [expr {$x1 - 0.05}]] $y1 [wo::snap [expr {$x2 + 0.05}]] $y2]
+    wo::paint metal1 $metal
+    return [dict create sd [list $metal] activ $activ gate {} poly {}]
+}

@@ -1,0 +1,3 @@
+# bad_pininfo
+
+wo::template dense7 -sites 1

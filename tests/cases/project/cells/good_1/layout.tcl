@@ -1,0 +1,3 @@
+# good_1
+
+wo::template dense7 -sites 1

@@ -1,0 +1,3 @@
+# no_cdl
+
+wo::template dense7 -sites 1

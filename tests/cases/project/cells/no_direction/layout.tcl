@@ -1,0 +1,3 @@
+# no_direction
+
+wo::template dense7 -sites 1

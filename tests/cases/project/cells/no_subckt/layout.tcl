@@ -1,0 +1,3 @@
+# no_subckt
+
+wo::template dense7 -sites 1

@@ -1,0 +1,3 @@
+# wide_1
+
+wo::template dense7 -sites 1

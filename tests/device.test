@@ -1,0 +1,113 @@
+# wo::device argument checks
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require wo
+
+# Point the calls at an empty root
+set saved_root $wo::root
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] wo-device-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# Fail when anything was written under build/, and clear it for the next test
+proc nothing_written {root} {
+    set found {}
+    set folders [list [file join $root build]]
+    while {[llength $folders]} {
+        set folders [lassign $folders folder]
+        lappend found {*}[glob -nocomplain -type f -directory $folder *]
+        lappend folders {*}[glob -nocomplain -type d -directory $folder *]
+    }
+    file delete -force [file join $root build]
+    if {[llength $found]} {
+        error "wrote [join $found {, }]"
+    }
+}
+
+set enter {set wo::root $scratch}
+set leave {set wo::root $saved_root; nothing_written $scratch}
+set gate_min [wo::template::rule Gat_a]
+
+# Check kind and options
+test device-kind-unknown {a made-up kind is refused} -setup $enter -cleanup $leave -body {
+    wo::device nokit -w 0.5
+} -returnCodes error -match glob -result "wo: unknown device 'nokit' (known: *"
+
+test device-option-unknown {an unknown option is refused} -setup $enter -cleanup $leave -body {
+    wo::device nmos -width 0.5
+} -returnCodes error -match glob -result "wo: *unknown option '-width'*"
+
+test device-option-odd {an odd number of option words is refused} -setup $enter -cleanup $leave -body {
+    wo::device nmos -w 0.5 -l
+} -returnCodes error -match glob -result "wo: *options come in pairs*"
+
+# Check width and length
+test device-w-missing {a device without -w is refused} -setup $enter -cleanup $leave -body {
+    wo::device nmos -l 0.13
+} -returnCodes error -match glob -result "wo: *nmos needs -w*"
+
+test device-w-negative {a negative -w is refused} -setup $enter -cleanup $leave -body {
+    wo::device pmos -w -0.5
+} -returnCodes error -match glob -result "wo: *-w must be at least 0.15, not -0.5*"
+
+test device-w-grid {a -w off the grid is refused} -setup $enter -cleanup $leave -body {
+    wo::device nmos -w 0.503
+} -returnCodes error -match glob -result "wo: *-w 0.503 is off the 0.005 um grid*"
+
+test device-w-word {a -w that is not a number is refused} -setup $enter -cleanup $leave -body {
+    wo::device nmos -w wide
+} -returnCodes error -match glob -result "wo: *-w must be a number, not 'wide'*"
+
+test device-l-grid {a -l off the grid is refused} -setup $enter -cleanup $leave -body {
+    wo::device nmos -w 0.5 -l 0.132
+} -returnCodes error -match glob -result "wo: *-l 0.132 is off the 0.005 um grid*"
+
+test device-l-short {a -l one step below the kit's Gat.a is refused} -setup $enter -cleanup $leave -body {
+    wo::device nmos -w 0.5 -l [format %.3f [expr {$gate_min - 0.005}]]
+} -returnCodes error -match glob -result "wo: *-l must be at least $gate_min, not [format %.3f [expr {$gate_min - 0.005}]]*"
+
+# Check fingers and multiplier
+test device-ng-zero {-ng 0 is refused} -setup $enter -cleanup $leave -body {
+    wo::device nmos -w 0.5 -ng 0
+} -returnCodes error -match glob -result "wo: *-ng must be a whole number of at least 1, not '0'*"
+
+test device-m-zero {-m 0 is refused} -setup $enter -cleanup $leave -body {
+    wo::device pmos -w 0.5 -m 0
+} -returnCodes error -match glob -result "wo: *-m must be a whole number of at least 1, not '0'*"
+
+foreach kind {nstack pstack ptap ntap} {
+    test device-m-$kind "-m 2 is refused for $kind" -setup $enter -cleanup $leave -body {
+        wo::device $kind -w 0.5 -l 0.3 -m 2
+    } -returnCodes error -match glob -result "wo: *$kind draws one row, so -m must be 1*"
+}
+
+foreach kind {ptap ntap} {
+    test device-ng-$kind "-ng 2 is refused for $kind" -setup $enter -cleanup $leave -body {
+        wo::device $kind -w 0.5 -l 0.3 -ng 2
+    } -returnCodes error -match glob -result "wo: *$kind has one contact area, so -ng must be 1*"
+}
+
+# Run valid calls up to Magic
+foreach {kind words} {
+    nmos {-w 0.5}
+    pmos {-w 1.0 -l 0.15 -ng 2 -m 2 -x 0.24}
+    nstack {-w 0.5 -ng 3}
+    pstack {-w 0.74 -ng 2 -y 1.79}
+    ptap {-w 0.59 -l 0.33 -x 0.185 -y 0.185}
+    ntap {-w 0.48 -l 0.48 -x 0.24 -y 2.35}
+} {
+    test device-valid-$kind "a valid $kind stops only for Magic" -setup $enter -cleanup $leave -body {
+        wo::device $kind {*}$words
+    } -returnCodes error -result "wo: wo::device $kind draws in Magic, which is not running"
+}
+
+# Leave out -l on a tap
+test device-tap-default-l {a tap has no default length, so -l must be given} -setup $enter -cleanup $leave -body {
+    wo::device ptap -w 0.59 -x 0.185 -y 0.185
+} -returnCodes error -result "wo: wo::device ptap needs -l"
+
+set wo::root $saved_root
+file delete -force $scratch
+cleanupTests

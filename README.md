@@ -1,0 +1,125 @@
+# wo cell library
+
+wo is a dense cell library for the routing fabric of small embedded FPGAs on IHP SG13G2. A fabric spends most of its cell area on configuration storage and routing multiplexers, and that is where wo saves area against the kit's sg13g2_stdcell library. Every cell is rebuilt from a Tcl recipe in Magic's batch mode through the Tcl package `wo`, and the library is signed off with the project's `signoff` command.
+
+## Design
+
+### Row template dense7
+
+The cells sit in a row of their own, 2.94 um high (seven Metal1 tracks of 0.42 um), which is 78% of the kit's 3.78 um row. Because the row does not abut sg13g2_stdcell, it has its own site `dense7`, 0.48 um wide (the kit's Metal2 pitch), and every cell is a whole number of sites. VSS runs along the bottom edge and VDD along the top edge, both in Metal1 0.26 um wide and centred on the edge, so flipped rows share a rail. Metal1 tracks are horizontal and Metal2 tracks are vertical, one over the centre of every site. Pins are on Metal1 and are reached from Metal2 above.
+
+The cells are tapless. You must place tap_1 in every row, at most `tap_sites` sites apart as set in templates/dense7.tcl. `wo::template` reads that file and refuses values that break any of the limits it checks against the kit's rule table. The reason for each row value is given in the row template study in doc/.
+
+### Cells
+
+Pins are listed in the order of the `.SUBCKT` line of each cell's CDL.
+
+| Cell | Function | Pins | Width |
+|---|---|---|---|
+| cfglatch_1 | configuration bit, transparent while WE is high, cleared while CLR is high | D WE CLR Q QN VDD VSS | target at most 16 sites (75% of sg13g2_dlhq_1) |
+| tap_1 | NWell tie to VDD and substrate tie to VSS | VDD VSS | 2 sites |
+| fill_1, fill_2, fill_4 | rails and wells only | VDD VSS | 1, 2 and 4 sites |
+
+cfglatch_1 is a static latch. D passes through a transmission gate while WE is high, and a clocked gate closes the loop while WE is low. The inverse of WE is made inside the cell. CLR forces the stored bit low through a NOR in the loop. Q and QN are driven from the loop through output inverters, so a long wire on either output cannot flip the bit. The storage node is named `store` in the CDL.
+
+| CLR | WE | Q | QN |
+|---|---|---|---|
+| 0 | 1 | D | not D |
+| 0 | 0 | held | held |
+| 1 | 0 | 0 | 1 |
+| 1 | 1 | not allowed | not allowed |
+
+A clear acts only while WE is low. WE must be low for as long as CLR is high, and it must stay low from the falling edge of CLR until the configuration chain has been loaded. A latch that is transparent during a clear keeps whatever its D holds, and random bits on the selects of a routing multiplexer can assert two of them at once and short two routing nets.
+
+## Requirements
+
+The project uses these tools where they are installed and copies none of their files.
+
+| Tool | Version on this machine | Where | Used for |
+|---|---|---|---|
+| Magic | 8.3.629 | /usr/local/bin/magic | recipes, .mag, GDS and LEF |
+| IHP SG13G2 kit | 0.3.0 | $PDK_ROOT/ihp-sg13g2 (PDK_ROOT is /opt/pdk) | Magic technology, device generators, rule values |
+| KLayout | 0.30.8 | /usr/local/bin/klayout | the kit's DRC deck |
+| netgen | 1.5.321 | /usr/local/bin/netgen | LVS |
+| ngspice | 45 | /usr/local/bin/ngspice | simulation of extracted netlists |
+| tclsh | 8.6.16 with tcllib 2.0 and tcltest 2.5 | /usr/bin/tclsh | test suite, and tcllib's json for the kit's rule table |
+| GNU make | 4.4.1 | /usr/bin/make | build |
+| signoff | | /usr/local/bin/signoff | sign-off (`signoff help`) |
+
+The CI script also needs python3, git and rsync, and it installs tcllib from Debian's packages when tclsh cannot load it.
+
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It is not a sign-off.
+
+## Building and testing
+
+On a fresh machine you need two commands:
+
+    make
+    make test
+
+`make` builds every cell into build/. It runs one Magic batch job per cell, which writes build/gds/NAME.gds and build/mag/NAME.mag, and then writes the views build/lef/wo.lef (the `dense7` SITE and every cell) and build/cdl/wo.cdl. Each job keeps its log in its own run folder (build/cells/NAME/magic.log and build/views/magic.log), and the last lines of the log are printed when a job fails.
+
+`make test` runs the tcltest suite (tests/all.tcl), the build and then `signoff run signoff/wo.toml`, which checks drc, abutment, lvs, pex, lef and original on the built cells. Its checks that need Liberty or the routed block also run, and stay open until those exist. signoff writes its report to build/signoff/wo/report.json. A whole run takes minutes.
+
+`make` and `make test` write only under build/. The committed LEF is changed by exactly one target:
+
+    make update-views
+
+It copies build/lef/wo.lef to lef/wo.lef, and nothing else calls it. After you change a recipe, run it and commit lef/wo.lef together with the recipe. `make clean` removes build/.
+
+CI runs `bash .ci/run` in a fresh clone. The script checks that every tool and the kit are present, installs tcllib when needed, runs `make test` with a time limit of 55 minutes, and prints the open items at the end. It prints the time of each step and exits with the status of `make test`.
+
+## Drawing a cell by hand
+
+Start Magic from the repository root with the kit's rc file:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+Note that this kit names its rc file ihp-sg13g2.magicrc. At Magic's Tcl prompt, load the package and build a cell:
+
+    lappend auto_path tcl
+    package require wo
+    wo::cell cfglatch_1
+
+`wo::cell` runs cells/cfglatch_1/layout.tcl in a fresh cell and writes build/mag/cfglatch_1.mag and build/gds/cfglatch_1.gds under the repository root. It takes the ports from the cell's CDL, in the order of the `.SUBCKT` line and with the directions of the `*.PININFO` line. VDD and VSS are labelled on the rails, and every other port must be drawn by the recipe with `wo::pin`.
+
+A recipe starts with `wo::template dense7 -sites N`, which draws the frame, and then places devices and metal. Lengths are in um on the 5 nm grid.
+
+| Command | What it does |
+|---|---|
+| `wo::template NAME ?-sites N? ?-psd yes\|no?` | loads templates/NAME.tcl and checks it against the kit's rules, and with `-sites` draws the rails, NWell and pSD of a frame N sites wide |
+| `wo::device KIND -w W ?-l L? ?-ng N? ?-m M? ?-x X? ?-y Y?` | draws one device (`nmos` and `pmos` through the kit generator, `nstack` and `pstack` as series stacks with uncontacted diffusion, `ptap` and `ntap`) and returns its gate, poly, source-drain and Activ boxes as a dict |
+| `wo::cell NAME` | runs cells/NAME/layout.tcl, labels the ports, sets the LEF class, site and symmetry, and writes the .mag and GDS into build/ |
+| `wo::views ?NAME ...?` | writes build/lef/wo.lef and build/cdl/wo.cdl from the built cells, by default every cell with a recipe |
+| `wo::rect LAYER X1 Y1 X2 Y2` | paints one rectangle on the grid and returns its box |
+| `wo::poly_contact X Y ?h\|v?` | draws a poly contact with its poly pad and Metal1, whose end caps run horizontally or vertically |
+| `wo::via1 X Y` | draws a Via1 as the kit's Via1_XX with its Metal1 and Metal2 pads |
+| `wo::pin PORT BOX ?LAYER?` | paints the pin shape of a port (Metal1 by default) for `wo::cell` to label |
+| `wo::class CLASS` | sets the LEF class of the cell (`CORE`, `{CORE WELLTAP}` or `{CORE SPACER}`) |
+
+## Files
+
+| Folder | Contents | Committed |
+|---|---|---|
+| tcl/wo/ | the package `wo` | yes |
+| templates/ | row templates (dense7.tcl) | yes |
+| cells/NAME/ | layout.tcl (recipe), NAME.cdl (hand-written schematic), NAME.v (functional model) | yes |
+| scripts/ | the Magic batch script that `make` runs | yes |
+| lef/ | wo.lef, written only by `make update-views` | yes |
+| signoff/ | wo.toml, the locked limits files and the pending list | yes |
+| tests/ | tcltest files, with their own inputs in cases/, inputs taken from elsewhere in fixtures/ and fault patches in faults/ | yes |
+| doc/ | the row template study, the design review table and measured results | yes |
+| build/ | everything that is built | never |
+
+## Open items
+
+Everything that is not built or not met yet is listed in signoff/pending, one row each with its key and its reason. signoff still runs and prints the checks under those rows, and the CI script prints the whole list at the end of every run. A row is removed as soon as nothing under it fails.
+
+## Results
+
+Measured figures are given in doc/ with the run that made them. The figures below are not measured yet.
+
+| Figure | Value | Run |
+|---|---|---|
+| cfglatch_1 area against sg13g2_dlhq_1 (30.8448 um2) | not measured yet | |
+| CI step times (tool check, install, `make test`) | not measured yet | |
