@@ -16,4 +16,4 @@ set nwell_over          0.31
 set psd_over            0.03
 set psd_side            0.075
 set side_clearance      0.105
-set tap_sites           80
+set tap_sites           84

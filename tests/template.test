@@ -41,7 +41,7 @@ test template-dense7 {dense7 loads and passes} -body {
 test template-dense7-values {dense7 keeps the values it sets} -body {
     set values [wo::template::read_file $dense7_path]
     list [dict get $values row_height] [dict get $values site_width] [dict get $values tap_sites]
-} -result {2.94 0.48 80}
+} -result {2.94 0.48 84}
 
 test template-dense7-by-name {wo::template dense7 without -sites needs no Magic} -body {
     dict get [wo::template dense7] m1_pitch
@@ -71,8 +71,10 @@ foreach {id name value limit} {
     pmos-act       pmos_top           1.935 "the PMOS band reaches Act.a"
     nwell-over     nwell_over         0.035 "the NWell over the top edge keeps NW.c around the PMOS"
     psd-over       psd_over           0.025 "the pSD over the top edge keeps pSD.i around the PMOS gate"
+    psd-side       psd_side           0.07  "the pSD past the cell side keeps pSD.c around PMOS Activ at the side"
+    psd-side-tap   psd_side           0.215 "the pSD past the cell side leaves a tap's NWell tie pSD.d1 inside a two-site tap"
     side           side_clearance     0.1   "Activ at the cell side keeps Act.b across an abutment"
-    taps           tap_sites          84    "taps keep LU.a and LU.b between them"
+    taps           tap_sites          85    "taps with a one-site tie keep LU.a and LU.b between them"
 } {
     test template-limit-$id "$name $value is past the limit" -body {
         wo::template::read_file [variant $name $value]
@@ -88,7 +90,8 @@ foreach {id name value} {
     pmos-order     pmos_bottom_common 1.79
     pmos-act       pmos_top           1.94
     nwell-over     nwell_over         0.04
-    taps           tap_sites          83
+    taps           tap_sites          84
+    psd-side       psd_side           0.21
 } {
     test template-at-$id "$name $value at the limit is accepted" -body {
         set values [wo::template::read_file [variant $name $value]]

@@ -119,13 +119,15 @@ proc wo::device::mos {kind w l ng m x y sd} {
         viasrc 0 viadrn 0 viagate 0 doports 0 \
         gate_to_diffcont [wo::snap [expr {$sd - $l / 2.0}]]]]
 
-    # draw at the origin and read the shapes back
+    # draw at the origin and read the shapes back from a saved copy
     ::magic::cellname create $name
     ::magic::load $name
     ${generator}_draw $parameters
-    set path [file join $folder $name.mag]
-    ::magic::save $path
-    set rects [wo::mag_rects $path]
+    set here [pwd]
+    cd $folder
+    ::magic::save $name
+    cd $here
+    set rects [wo::mag_rects [file join $folder $name.mag]]
 
     # keep only the contact metal and leave the wells to the template
     foreach box [wo::lookup $rects metal1] {
@@ -134,7 +136,6 @@ proc wo::device::mos {kind w l ng m x y sd} {
     foreach box [wo::lookup $rects nwell] {
         wo::erase nwell $box
     }
-    ::magic::save $path
     set gate_layer [expr {$kind eq "nmos" ? "nmos" : "pmos"}]
     set diff_layer [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
     set contact_layer [expr {$kind eq "nmos" ? "ndiffc" : "pdiffc"}]
@@ -146,12 +147,11 @@ proc wo::device::mos {kind w l ng m x y sd} {
     # place and flatten into the target cell
     ::magic::load $target
     ::magic::box values [wo::snap $dx]um [wo::snap $dy]um [wo::snap $dx]um [wo::snap $dy]um
-    ::magic::getcell $name child 0 0 parent [wo::snap $dx]um [wo::snap $dy]um
-    ::magic::identify ${name}_use
-    ::magic::flatten -doinplace ${name}_use
-    if {[llength [::magic::instance list children]] > 0} {
-        wo::fail "device $name was not flattened into $target"
+    set use [::magic::getcell $name child 0 0 parent [wo::snap $dx]um [wo::snap $dy]um]
+    if {$use eq ""} {
+        wo::fail "device $name was not placed in $target"
     }
+    ::magic::flatten -doinplace $use
     ::magic::cellname delete $name
 
     # endcaps on the contact metal

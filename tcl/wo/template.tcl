@@ -136,8 +136,8 @@ proc wo::template::check {path values} {
             [expr {$psd_side + [rule pSD_d1] <= $site_width / 2.0 + $eps}] \
         "Activ at the cell side keeps Act.b across an abutment" \
             [expr {2 * $side_clearance >= [rule Act_b] - $eps}] \
-        "taps keep LU.a and LU.b between them" \
-            [expr {$tap_sites * $site_width <= 2 * min([rule LU_a], [rule LU_b]) + $eps}] \
+        "taps with a one-site tie keep LU.a and LU.b between them" \
+            [expr {$tap_sites * $site_width <= 2 * min([rule LU_a], [rule LU_b]) + $site_width + $eps}] \
     ]
     set broken {}
     foreach {what holds} $limits {

@@ -71,3 +71,16 @@ proc wo::views {args} {
     close $channel
     wo::say "wrote build/lef/wo.lef and build/cdl/wo.cdl ([llength $cells] cells)"
 }
+
+# Width and height of a loaded cell from its FIXED_BBOX, in um
+proc wo::views::size {name} {
+    set here [::magic::cellname list self]
+    ::magic::load $name
+    set box [::magic::property FIXED_BBOX]
+    ::magic::load $here
+    if {[llength $box] != 4} {
+        wo::fail "cell $name has no FIXED_BBOX"
+    }
+    lassign $box x1 y1 x2 y2
+    list [wo::snap [expr {$x2 - $x1}]] [wo::snap [expr {$y2 - $y1}]]
+}
