@@ -3,7 +3,7 @@ Design review
 
 The wo cells and their build follow the plan as it was changed after *Design review of the wo plan*. That review found thirteen ways in which the first plan failed. The first table gives each of them with the fix that the plan now carries and with what in this project covers it.
 
-This release contains tap_1, fill_1, fill_2, fill_4 and cfglatch_1, the dense7 template with its DRC study, and ``signoff run signoff/wo.toml`` with the drc, abutment, lvs, pex, lef and original checks on the built cells. ``wo::template`` holds the row values to the kit's rule table each time it reads a template, and refuses a set that breaks one of its limits. Where the test of a row does not exist yet, the row says so and names the key in signoff/pending that keeps it open. Entries marked "(in progress)" are being written for this release.
+This release contains tap_1, fill_1, fill_2, fill_4 and cfglatch_1, the dense7 template with its DRC study, and ``signoff run signoff/wo.toml`` with the drc, abutment, lvs, pex, lef and original checks on the built cells. ``wo::template`` holds the row values to the kit's rule table each time it reads a template, and refuses a set that breaks one of its limits. Where the test of a row does not exist yet, the row says so and names the key in signoff/pending that keeps it open.
 
 Findings of the design review
 -----------------------------
@@ -21,7 +21,7 @@ Findings of the design review
      - cfgpor_1 raised CLR, but no cell had a CLR input. The latches powered up at random, and in 11 of the 16 states of four select latches a cfgmux4_1 had two selects asserted, which shorts two routing nets (about 120 uA per mux at typ).
      - high
      - cfglatch_1 has a CLR input that forces Q low and QN high, and CLR reaches every latch through buf_4. cfgsff_1 has no clear, because its content is shifted out before any write.
-     - signoff lvs of cfglatch_1 against its CDL, which has the CLR port and names the storage node ``store`` (in progress). The cfglatch_1_store_cut fault, which lvs must catch (in progress, ``library:fault:cfglatch_1_store_cut``). Not built yet: signoff logic on cfglatch_1, which needs its Liberty (``wo:logic``), and the power-up bench with its rows latches_cleared and powerup_current at five corners (``library:bench:cfgpor_powerup``).
+     - signoff lvs of cfglatch_1 against its CDL, which has the CLR port and names the storage node ``store``. The cfglatch_1_store_cut fault in signoff/wo.toml, which lvs catches. The latch_clear bench in signoff/wo.toml, whose rows latch_loads, latch_clears and latch_clears_qn hold a clear with WE low on the extracted netlist at typ and slow. Not built yet: signoff logic on cfglatch_1, which needs its Liberty (``wo:logic``), and the power-up bench with its rows latches_cleared and powerup_current at five corners (``library:bench:cfgpor_powerup``).
    * - 2
      - The kit's run_lvs.py exits 0 when the netlists differ, because the deck only writes "Netlists don't match" to its log. ``make substrate`` would pass a mismatch, and neither substrate fault would be caught.
      - high
@@ -41,17 +41,17 @@ Findings of the design review
      - A Via1_XX pad on track 1 (y from 0.315 to 0.525 um) came 0.175 um from a rail 0.28 um wide, below M1.b (0.18 um). The kit's PDN followpins, 0.44 um wide, left 0.12 um to a wire on track 1.
      - high
      - The rails are 0.26 um wide, which leaves 0.185 um to the pad, and the project's platform draws followpins of the same width.
-     - ``wo::template`` refuses a template in which a Via1 pad on track 1 comes closer than M1.b to the rail, and the tcltest suite under tests/ tries that limit (in progress). signoff drc and abutment on the built cells, whose rails are 0.26 um wide. The template DRC case with Via1_XX on tracks 1 and 6 in flipped rows (in progress). Not built yet: the followpins of the project's platform, judged by signoff routed (``library:block:wo_tile``, ``wo:routed``).
+     - ``wo::template`` refuses a template in which a Via1 pad on track 1 comes closer than M1.b to the rail, and the tcltest case template-limit-rail-wide tries a rail one grid step wider. signoff drc and abutment on the built cells, whose rails are 0.26 um wide. The template study (``make study``, see the row template document), whose study_rows has Via1_XX pads on tracks 1 and 6 in flipped rows and was clean in the kit's DRC deck. Not built yet: the followpins of the project's platform, judged by signoff routed (``library:block:wo_tile``, ``wo:routed``).
    * - 6
      - CI was budgeted at 27 min on eight cores and about twice that on two. Steps with one worker per run folder slow fourfold on two cores, and characterisation alone (about 5,200 transients at 0.2 to 0.9 s each) would take 66 to 96 min.
      - high
      - The budget is kept in core-minutes, 86 in all or about 43 min on two cores. Each transient stops and steps by its own ramp and load, one transient gives both edges, searches use fixed step counts, and a test holds the transient count of each deck under a ceiling. ``make test`` is timed under ``taskset -c 0,1``.
-     - .ci/run prints the time of each step and stops ``make test`` after 55 minutes. Not built yet: the two-core timing of ``make test`` (``library:ci:two_core_time``), and the transient ceiling test, which comes with characterisation (``library:liberty:typ``, ``library:liberty:slow``).
+     - .ci/run prints the time of each step and stops ``make test`` after 55 minutes. The time of each step of ``make test`` on eight cores and under ``taskset -c 0,1`` is in the CI time document. Not built yet: the transient ceiling test, which comes with characterisation (``library:liberty:typ``, ``library:liberty:slow``).
    * - 7
      - ``make`` copied the built views over the committed ones before signoff's rebuilt check compared them, so a recipe changed without its views always passed.
      - medium
      - ``make`` and ``make test`` write only under build/. ``make update-views`` alone copies the built views into the committed places, and nothing calls it.
-     - The Makefile, in which update-views is the only target that writes lef/wo.lef. No test holds this yet. Not built yet: the stale_views fault (a recipe patch without its views, which must fail rebuilt), which comes with the rebuilt entries of signoff/wo.toml (``library:fault:stale_views``).
+     - The Makefile, in which update-views is the only target that writes lef/wo.lef. The rebuilt entry of signoff/wo.toml holds lef/wo.lef to build/lef/wo.lef, and the stale_views fault (fill_4 widened in its recipe without its views) is caught by rebuilt.
    * - 8
      - With no select asserted, the keeper of cfgmux4_1 held Y at its last level while the Liberty function gave 0, and a one-hot ``legal`` statement left no transition from which to measure the select arcs.
      - medium
@@ -71,17 +71,17 @@ Findings of the design review
      - inv_1 was planned in two sites (0.96 um), but one contacted finger needs 0.81 um of Activ plus 0.21 um of side clearance, 1.02 um in all.
      - medium
      - inv_1 takes three sites, and every recipe is sized at 0.51(k + 1) um per diffusion chain plus side clearance.
-     - signoff drc and abutment of cfglatch_1, which is sized by the same rule (in progress). Not built yet: inv_1 and its abutment against itself in both flips (``library:cell:inv_1``).
+     - signoff drc and abutment of cfglatch_1, which is sized by the same rule. Not built yet: inv_1 and its abutment against itself in both flips (``library:cell:inv_1``).
    * - 12
      - With the NWell edge at 1.26 um, a 0.74 um NMOS ended its poly 0.03 um inside the cell, 0.06 um from the poly of the mirrored row (Gat.b is 0.18 um).
      - low
      - Poly ends stay 0.09 um inside the edge, so Activ starts at 0.27 um.
-     - ``wo::template`` refuses a template whose poly comes closer than half of Gat.b to the bottom or top edge, and the tcltest suite tries both limits (in progress). The template DRC case with the widest devices in both flipped pairings (in progress). signoff abutment of cfglatch_1 in every flip (in progress).
+     - ``wo::template`` refuses a template whose poly comes closer than half of Gat.b to the bottom or top edge, and the tcltest cases template-limit-poly-bottom and template-limit-poly-top try both. The template study's study_rows, with the widest devices in both flipped pairings, was clean in the kit's DRC deck. signoff abutment of cfglatch_1 in every flip.
    * - 13
      - A transmission gate needs different gate nets on its NMOS and PMOS. Two gate contacts did not stack in the 0.62 um gap between the bands, so each split-gate column took 1.16 um and the latch lost its one site of margin.
      - low
      - The gap between the NMOS and PMOS bands is 0.92 um and holds two stacked gate contacts. Split-gate columns use NMOS up to 0.60 um and PMOS up to 0.88 um, common-gate columns up to 0.68 and 1.10 um. Gate nets leave such a column through poly in the band or through Metal2, because an isolated gate-contact pad cannot reach M1.d.
-     - ``wo::template`` refuses a split-gate band that cannot hold two stacked gate contacts, and the tcltest suite tries that limit (in progress). The template DRC case of one split-gate column (in progress). The area of cfglatch_1 against its goal in signoff (in progress, ``wo:goals:*`` while it misses the target). Not built yet: the area report (``library:report:area``) and cfgmux4_1 (``library:cell:cfgmux4_1``).
+     - ``wo::template`` refuses a split-gate band that cannot hold two stacked gate contacts, and the tcltest case template-limit-gate-pads tries it. The template study's study_split, one split-gate column in flipped rows, was clean in the kit's DRC deck. cfglatch_1 uses two split-gate columns and meets its area goal in signoff (13 sites). Not built yet: the area report (``library:report:area``) and cfgmux4_1 (``library:cell:cfgmux4_1``).
 
 Second review
 -------------
@@ -99,7 +99,7 @@ A second review of the plan found two more cases. Neither has a severity assigne
    * - 1
      - Nothing in the tile keeps WE low at power-up, and CLR does not clear a latch while WE is high. If the driver of the write strobe comes up high, the latches are transparent, CLR has no effect, and random bits can assert two selects of a cfgmux4_1.
      - cfglatch_1 is specified for CLR with WE low, and its ``legal`` statement excludes CLR and WE high together. The tile must gate WE with CLR. The user guide states that the strobe must stay low from the falling edge of CLR until the chain is loaded.
-     - The user guide (wo cell library, section Cells) states the rule. Not built yet: the ``legal`` statement of cfglatch_1 in signoff/wo.toml, judged by the logic check (``wo:logic``), and the tile with its gated WE (``library:block:wo_tile``).
+     - The case holds for cfglatch_1: the stretch row clear_with_strobe_high of the latch_clear bench shows Q staying high through CLR while WE is high, on the extracted netlist at typ and slow. The user guide (wo cell library, section Cells) states the rule, and the ``legal`` statement of cfglatch_1 in signoff/wo.toml excludes CLR and WE together. Not built yet: the logic check under that statement (``wo:logic``) and the tile with its gated WE (``library:block:wo_tile``).
    * - 2
      - The latches_cleared row of the power-up bench can pass with CLR not connected to the latches at all. A latch started at 1 while the supply is at 0 V cannot keep the 1, and as the supply rises it may settle at 0 through its own imbalance.
      - The bench must bias each latch towards 1 during the ramp. It must also include a control run with the CLR of the latches tied low, which must end with all four Q high.

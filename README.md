@@ -8,7 +8,7 @@ wo is a dense cell library for the routing fabric of small embedded FPGAs on IHP
 
 The cells sit in a row of their own, 2.94 um high (seven Metal1 tracks of 0.42 um), which is 78% of the kit's 3.78 um row. Because the row does not abut sg13g2_stdcell, it has its own site `dense7`, 0.48 um wide (the kit's Metal2 pitch), and every cell is a whole number of sites. VSS runs along the bottom edge and VDD along the top edge, both in Metal1 0.26 um wide and centred on the edge, so flipped rows share a rail. Metal1 tracks are horizontal and Metal2 tracks are vertical, one over the centre of every site. Pins are on Metal1 and are reached from Metal2 above.
 
-The cells are tapless. You must place tap_1 in every row, at most `tap_sites` sites apart as set in templates/dense7.tcl. `wo::template` reads that file and refuses values that break any of the limits it checks against the kit's rule table. The reason for each row value is given in the row template study in doc/.
+The cells are tapless. You must place tap_1 in every row, at most 84 sites (40.32 um) apart, which is `tap_sites` in templates/dense7.tcl. `wo::template` reads that file and refuses values that break any of the limits it checks against the kit's rule table. doc/template.md gives the reason for each row value and the DRC study that fixed it.
 
 ### Cells
 
@@ -16,7 +16,7 @@ Pins are listed in the order of the `.SUBCKT` line of each cell's CDL.
 
 | Cell | Function | Pins | Width |
 |---|---|---|---|
-| cfglatch_1 | configuration bit, transparent while WE is high, cleared while CLR is high | D WE CLR Q QN VDD VSS | target at most 16 sites (75% of sg13g2_dlhq_1) |
+| cfglatch_1 | configuration bit, transparent while WE is high, cleared while CLR is high | D WE CLR Q QN VDD VSS | 13 sites (target at most 16) |
 | tap_1 | NWell tie to VDD and substrate tie to VSS | VDD VSS | 2 sites |
 | fill_1, fill_2, fill_4 | rails and wells only | VDD VSS | 1, 2 and 4 sites |
 
@@ -46,7 +46,7 @@ The project uses these tools where they are installed and copies none of their f
 | GNU make | 4.4.1 | /usr/bin/make | build |
 | signoff | | /usr/local/bin/signoff | sign-off (`signoff help`) |
 
-The CI script also needs python3, git and rsync, and it installs tcllib from Debian's packages when tclsh cannot load it.
+The CI script also needs python3, git and timeout, and it installs tcllib from Debian's packages when tclsh cannot load it.
 
 Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It is not a sign-off.
 
@@ -88,7 +88,7 @@ A recipe starts with `wo::template dense7 -sites N`, which draws the frame, and 
 | Command | What it does |
 |---|---|
 | `wo::template NAME ?-sites N? ?-psd yes\|no?` | loads templates/NAME.tcl and checks it against the kit's rules, and with `-sites` draws the rails, NWell and pSD of a frame N sites wide |
-| `wo::device KIND -w W ?-l L? ?-ng N? ?-m M? ?-x X? ?-y Y?` | draws one device (`nmos` and `pmos` through the kit generator, `nstack` and `pstack` as series stacks with uncontacted diffusion, `ptap` and `ntap`) and returns its gate, poly, source-drain and Activ boxes as a dict |
+| `wo::device KIND -w W ?-l L? ?-ng N? ?-m M? ?-x X? ?-y Y? ?-sd D? ?-pitch P?` | draws one device (`nmos` and `pmos` through the kit generator, `nstack` and `pstack` as series stacks with uncontacted diffusion, `ptap` and `ntap`, which need `-l` and `-y`) and returns its gate, poly, source-drain and Activ boxes as a dict. `-x` is the centre of the first gate, `-sd` the distance from a gate centre to its contacts and `-pitch` the gate pitch of a stack |
 | `wo::cell NAME` | runs cells/NAME/layout.tcl, labels the ports, sets the LEF class, site and symmetry, and writes the .mag and GDS into build/ |
 | `wo::views ?NAME ...?` | writes build/lef/wo.lef and build/cdl/wo.cdl from the built cells, by default every cell with a recipe |
 | `wo::rect LAYER X1 Y1 X2 Y2` | paints one rectangle on the grid and returns its box |
@@ -105,10 +105,12 @@ A recipe starts with `wo::template dense7 -sites N`, which draws the frame, and 
 | templates/ | row templates (dense7.tcl) | yes |
 | cells/NAME/ | layout.tcl (recipe), NAME.cdl (hand-written schematic), NAME.v (functional model) | yes |
 | scripts/ | the Magic batch script that `make` runs | yes |
+| benches/ | ngspice decks that `signoff run` simulates on the extracted cells | yes |
+| studies/template/ | the row template study that `make study` runs | yes |
 | lef/ | wo.lef, written only by `make update-views` | yes |
 | signoff/ | wo.toml, the locked limits files and the pending list | yes |
 | tests/ | tcltest files, with their own inputs in cases/, inputs taken from elsewhere in fixtures/ and fault patches in faults/ | yes |
-| doc/ | the row template study, the design review table and measured results | yes |
+| doc/ | the row template (template.md), the design review table (design_review.rst) and the CI times (ci.md) | yes |
 | build/ | everything that is built | never |
 
 ## Open items
@@ -117,9 +119,10 @@ Everything that is not built or not met yet is listed in signoff/pending, one ro
 
 ## Results
 
-Measured figures are given in doc/ with the run that made them. The figures below are not measured yet.
-
 | Figure | Value | Run |
 |---|---|---|
-| cfglatch_1 area against sg13g2_dlhq_1 (30.8448 um2) | not measured yet | |
-| CI step times (tool check, install, `make test`) | not measured yet | |
+| cfglatch_1 | 13 sites, 6.24 x 2.94 um, 18.346 um2 | `signoff run signoff/wo.toml`, figure cfglatch_1.area_um2 |
+| against sg13g2_dlhq_1 (8.16 x 3.78 um, 30.8448 um2) | 59.5%, against a goal of at most 75% (23.1336 um2) | the same run |
+| tap pitch | 84 sites clean, 85 sites LU.a | `make study` |
+
+cfglatch_1 has 16 transistors in 13 sites. The plan's aim of 12 sites is not reached. Its diffusion is broken three times (after the strobe inverter, after the clocked NOR and before the Q inverter), and each break costs about one site. The time of each step of `make test` is in doc/ci.md.
