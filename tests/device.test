@@ -108,6 +108,46 @@ test device-tap-default-l {a tap has no default length, so -l must be given} -se
     wo::device ptap -w 0.59 -x 0.185 -y 0.185
 } -returnCodes error -result "wo: wo::device ptap needs -l"
 
+# Check contact spacing and stack pitch
+set contact_min [expr {$gate_min / 2.0 + [wo::template::rule Cnt_f] + [wo::template::rule Cnt_a] / 2.0}]
+set pitch_min [expr {$gate_min + [wo::template::rule Gat_b]}]
+
+test device-sd-short {an -sd one step inside Cnt.f of the gate is refused} -setup $enter -cleanup $leave -body {
+    wo::device nmos -w 0.42 -sd [format %.3f [expr {$contact_min - 0.005}]]
+} -returnCodes error -match glob -result "wo: wo::device nmos -sd must be at least *"
+
+test device-sd-least {an -sd exactly at Cnt.f of the gate gets past the argument checks} -setup $enter -cleanup $leave -body {
+    wo::device nmos -w 0.42 -sd [format %.3f $contact_min]
+} -returnCodes error -result "wo: wo::device nmos draws in Magic, which is not running"
+
+test device-sd-grid {an -sd off the grid is refused} -setup $enter -cleanup $leave -body {
+    wo::device pmos -w 0.52 -sd 0.3412
+} -returnCodes error -match glob -result "wo: wo::device pmos -sd 0.3412 is off the 0.005 um grid"
+
+test device-sd-pair-mos {a left and right -sd pair is refused for the kit generator} -setup $enter -cleanup $leave -body {
+    wo::device nmos -w 0.42 -sd {0.34 0.255}
+} -returnCodes error -result "wo: wo::device nmos -sd takes one value, not '0.34 0.255'"
+
+test device-sd-three {three -sd values are refused for a stack} -setup $enter -cleanup $leave -body {
+    wo::device nstack -w 0.42 -ng 2 -sd {0.34 0.255 0.3}
+} -returnCodes error -result "wo: wo::device nstack -sd takes one value or a left and right pair, not '0.34 0.255 0.3'"
+
+test device-pitch-mos {-pitch is refused for the kit generator} -setup $enter -cleanup $leave -body {
+    wo::device pmos -w 0.52 -ng 2 -pitch 0.51
+} -returnCodes error -result "wo: wo::device pmos takes no -pitch"
+
+test device-pitch-count {a stack needs one pitch or one per gap} -setup $enter -cleanup $leave -body {
+    wo::device pstack -w 0.52 -ng 3 -pitch {0.51 0.51 0.51}
+} -returnCodes error -result "wo: wo::device pstack -pitch needs one value or 2, not '0.51 0.51 0.51'"
+
+test device-pitch-short {a stack pitch one step under Gat.b between gates is refused} -setup $enter -cleanup $leave -body {
+    wo::device nstack -w 0.42 -ng 2 -pitch [format %.3f [expr {$pitch_min - 0.005}]]
+} -returnCodes error -match glob -result "wo: wo::device nstack -pitch must be at least *"
+
+test device-pitch-pair {a stack with one pitch per gap gets past the argument checks} -setup $enter -cleanup $leave -body {
+    wo::device pstack -w 0.52 -ng 3 -pitch {0.595 0.51} -sd {0.34 0.255}
+} -returnCodes error -result "wo: wo::device pstack draws in Magic, which is not running"
+
 set wo::root $saved_root
 file delete -force $scratch
 cleanupTests
