@@ -9,14 +9,10 @@ file mkdir $out
 
 # Draw a study cell in the edit cell
 proc study_cell {name sites body} {
-    ::magic::cellname create $name
-    ::magic::load $name
-    ::magic::units microns
-    set wo::cell::hints [dict create]
+    wo::cell::begin $name
     wo::template dense7 -sites $sites
     uplevel #0 $body
-    ::magic::property LEFclass CORE
-    ::magic::property LEFsite dense7
+    wo::cell::lef_properties
     wo::say "study cell $name"
 }
 

@@ -128,6 +128,50 @@ proc wo::cell::label_ports {name ports} {
     }
 }
 
+# Open a fresh, empty edit cell and clear what the last recipe left
+proc wo::cell::begin {name} {
+    variable frame ""
+    variable pins [dict create]
+    variable hints [dict create]
+    variable class CORE
+    set wo::cell::name $name
+    set wo::template::current ""
+    if {![catch {::magic::cellname list exists $name} found] && $found} {
+        ::magic::cellname delete $name
+    }
+    ::magic::cellname create $name
+    ::magic::load $name
+    ::magic::units microns
+}
+
+# Drop a half-drawn cell, leaving an empty cell in the editor
+proc wo::cell::discard {name} {
+    if {[catch {::magic::cellname list exists wo_discard} found] || !$found} {
+        ::magic::cellname create wo_discard
+    }
+    ::magic::load wo_discard
+    ::magic::cellname delete $name
+}
+
+# Save a cell as FOLDER/NAME.mag; save with a path would rename the cell
+proc wo::cell::save_in {folder name} {
+    set here [pwd]
+    cd $folder
+    try {
+        ::magic::save $name
+    } finally {
+        cd $here
+    }
+}
+
+# LEF class, site and symmetry of the edit cell
+proc wo::cell::lef_properties {} {
+    variable frame
+    ::magic::property LEFclass $wo::cell::class
+    ::magic::property LEFsite [dict get $frame template]
+    ::magic::property LEFsymmetry "X Y"
+}
+
 # Run a recipe and write build/mag/NAME.mag and build/gds/NAME.gds
 proc wo::cell {name} {
     set recipe [wo::cell::recipe $name]
@@ -136,40 +180,22 @@ proc wo::cell {name} {
         wo::fail "wo::cell draws in Magic, which is not running"
     }
     wo::say "cell $name from [file tail [file dirname $recipe]]/layout.tcl"
-    set wo::cell::name $name
-    set wo::cell::frame ""
-    set wo::cell::pins [dict create]
-    set wo::cell::hints [dict create]
-    set wo::cell::class CORE
-    set wo::template::current ""
 
-    # draw in a fresh cell
-    if {![catch {::magic::cellname list exists $name} found] && $found} {
-        ::magic::cellname delete $name
-    }
-    ::magic::cellname create $name
-    ::magic::load $name
-    ::magic::units microns
-    if {[catch {namespace eval ::wo::recipe [list source $recipe]} problem options]} {
-        ::magic::load wo_discard
-        ::magic::cellname delete $name
-        return -options $options "wo: recipe of $name failed: $problem"
-    }
-    if {$wo::cell::frame eq ""} {
-        ::magic::load wo_discard
-        ::magic::cellname delete $name
-        wo::fail "recipe of $name drew no frame (it must call wo::template with -sites)"
-    }
-    if {[catch {wo::cell::label_ports $name $ports} problem options]} {
-        ::magic::load wo_discard
-        ::magic::cellname delete $name
+    # draw in a fresh cell, and drop it on any failure
+    wo::cell::begin $name
+    if {[catch {
+        if {[catch {namespace eval ::wo::recipe [list source $recipe]} problem]} {
+            wo::fail "recipe of $name failed: [regsub {^wo: } $problem {}]"
+        }
+        if {$wo::cell::frame eq ""} {
+            wo::fail "recipe of $name drew no frame (it must call wo::template with -sites)"
+        }
+        wo::cell::label_ports $name $ports
+    } problem options]} {
+        wo::cell::discard $name
         return -options $options $problem
     }
-
-    # LEF properties
-    ::magic::property LEFclass $wo::cell::class
-    ::magic::property LEFsite dense7
-    ::magic::property LEFsymmetry "X Y"
+    wo::cell::lef_properties
 
     # write the views
     set mag [file join $wo::root build mag]
@@ -177,10 +203,7 @@ proc wo::cell {name} {
     file mkdir $mag $gds
     ::magic::select top cell
     ::magic::gds write [file join $gds $name.gds]
-    set here [pwd]
-    cd $mag
-    ::magic::save $name
-    cd $here
+    wo::cell::save_in $mag $name
     wo::say "wrote build/mag/$name.mag and build/gds/$name.gds"
     return $name
 }

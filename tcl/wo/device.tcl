@@ -123,10 +123,7 @@ proc wo::device::mos {kind w l ng m x y sd} {
     ::magic::cellname create $name
     ::magic::load $name
     ${generator}_draw $parameters
-    set here [pwd]
-    cd $folder
-    ::magic::save $name
-    cd $here
+    wo::cell::save_in $folder $name
     set rects [wo::mag_rects [file join $folder $name.mag]]
 
     # keep only the contact metal and leave the wells to the template

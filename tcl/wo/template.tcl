@@ -201,6 +201,6 @@ proc wo::template {name args} {
         wo::hint psd [list [expr {-$psd_side}] $well_edge [expr {$width + $psd_side}] [expr {$row_height + $psd_over}]]
     }
     ::magic::property FIXED_BBOX "0 0 ${width} ${row_height}"
-    set wo::cell::frame [dict create width $width height $row_height sites $sites]
+    set wo::cell::frame [dict create template $name width $width height $row_height sites $sites]
     return $values
 }
