@@ -23,15 +23,15 @@ wo::device pmos -w $wp -x 5.695
 
 # supply contacts to the rails
 foreach x {0.255 2.89 4.42 5.44} {
-    wo::rect metal1 [expr {$x - 0.08}] 0 [expr {$x + 0.08}] 0.62
+    wo::rail VSS $x 0.62
 }
 foreach x {0.255 3.40 4.42 5.44} {
-    wo::rect metal1 [expr {$x - 0.08}] 2.22 [expr {$x + 0.08}] 2.94
+    wo::rail VDD $x 2.22
 }
 
 # common-gate columns across the band
 foreach x {0.51 2.635 3.145 4.165 4.675 5.695} {
-    wo::rect poly [expr {$x - 0.065}] 0.87 [expr {$x + 0.065}] 1.97
+    wo::gate $x 0.87 1.97
 }
 
 # WE: pin over the supply column, poly to the strobe inverter and the NMOS of the gate,
@@ -46,7 +46,7 @@ wo::rect metal1 1.535 0.78 1.695 2.01
 wo::rect metal1 1.535 1.85 2.255 2.01
 
 # WEN: strap of the strobe inverter, poly to the PMOS of the gate and the enable NMOS
-wo::rect metal1 0.685 0.34 0.845 2.60
+wo::strap 0.765 0.34 2.60
 wo::poly_contact 0.905 1.305 v
 wo::rect poly 0.905 1.24 2.19 1.37
 wo::rect poly 1.55 1.24 1.68 1.97
@@ -75,7 +75,7 @@ wo::poly_contact 2.635 1.93
 wo::pin CLR {2.555 1.85 2.715 2.60}
 
 # sb: strap of the loop inverter to the NOR column
-wo::rect metal1 3.83 0.34 3.99 2.60
+wo::strap 3.91 0.34 2.60
 wo::poly_contact 3.145 1.93
 wo::rect metal1 3.015 1.85 3.99 2.01
 

@@ -40,3 +40,34 @@ proc wo::track_x {site} {
 proc wo::track_y {track} {
     wo::snap [expr {$track * [wo::template::get m1_pitch]}]
 }
+
+# Vertical strap centred on x, at the least width of its layer
+proc wo::strap {x y1 y2 {layer metal1}} {
+    set widths [dict create metal1 [wo::template::rule M1_a] metal2 0.20]
+    if {![dict exists $widths $layer]} {
+        wo::fail "wo::strap draws metal1 or metal2, not '$layer'"
+    }
+    if {$y2 <= $y1} {
+        wo::fail "strap at x=$x runs from $y1 up to $y2, which is not upwards"
+    }
+    set half [expr {[dict get $widths $layer] / 2.0}]
+    wo::rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Strap from a contact at x to a rail: from the VSS rail up to y, or from y up to the VDD rail
+proc wo::rail {net x y} {
+    switch -- $net {
+        VSS { wo::strap $x 0 $y }
+        VDD { wo::strap $x $y [wo::template::get row_height] }
+        default { wo::fail "wo::rail takes VSS or VDD, not '$net'" }
+    }
+}
+
+# Gate poly of the given length centred on x
+proc wo::gate {x y1 y2 {length 0.13}} {
+    if {$y2 <= $y1} {
+        wo::fail "gate at x=$x runs from $y1 up to $y2, which is not upwards"
+    }
+    set half [expr {$length / 2.0}]
+    wo::rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}

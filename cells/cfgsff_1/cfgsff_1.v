@@ -1,0 +1,12 @@
+// cfgsff_1: functional model
+`timescale 1ns/10ps
+`celldefine
+module cfgsff_1 (D, CLK, Q);
+  input D, CLK;
+  output Q;
+  reg Q;
+
+  always @(posedge CLK)
+    Q <= D;
+endmodule
+`endcelldefine
