@@ -1,0 +1,23 @@
+# A cell whose END line is lost
+VERSION 5.8 ;
+
+SITE dense7
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.480 BY 2.940 ;
+END dense7
+
+MACRO tap_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 0.960 BY 2.940 ;
+  SITE dense7 ;
+  PIN VDD
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 0.960 0.26 ;
+    END
+  END VDD
+
+END LIBRARY
