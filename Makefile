@@ -23,7 +23,7 @@ build/gds/%.gds: cells/%/layout.tcl $(PACKAGE) $(wildcard cells/*/*.cdl)
 	@cd build/cells/$* && WO_STEP=cell WO_CELL=$* $(MAGIC) $(ROOT)/scripts/cell.tcl > magic.log 2>&1 \
 		|| { tail -n 20 magic.log; echo "cell $* failed, see build/cells/$*/magic.log"; exit 1; }
 
-views: build/lef/wo.lef
+views: build/lef/wo.lef build/doc/area.md
 
 build/lef/wo.lef: $(CELLS:%=build/gds/%.gds)
 	@mkdir -p build/views
@@ -31,9 +31,18 @@ build/lef/wo.lef: $(CELLS:%=build/gds/%.gds)
 	@cd build/views && WO_STEP=views WO_CELLS="$(CELLS)" $(MAGIC) $(ROOT)/scripts/cell.tcl > magic.log 2>&1 \
 		|| { tail -n 20 magic.log; echo "views failed, see build/views/magic.log"; exit 1; }
 
+# Area against the kit's cells, read from both LEF files
+KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+
+build/doc/area.md: build/lef/wo.lef cells/nearest.tcl tcl/wo/area.tcl scripts/area.tcl $(KIT_LEF)
+	@mkdir -p build/doc
+	@echo "area report"
+	@$(TCLSH) scripts/area.tcl build/lef/wo.lef build/doc/area.md
+
 # Copies the built views into the committed places; nothing else calls it
 update-views: views
 	cp build/lef/wo.lef lef/wo.lef
+	cp build/doc/area.md doc/area.md
 
 test: test-tcl all signoff
 

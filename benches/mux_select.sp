@@ -3,11 +3,11 @@
 Vdd vdd 0 {vdd}
 
 * mux k asserts select k at 2 ns and releases it at 6 ns; its input k is
-* high, falls at 4 ns and rises again at 6 ns, and every other input is low
+* high, falls at 4 ns and rises again at 5 ns, and every other input is low
 .param tr=50p
 Vsel ssel 0 PWL(0 0 2n 0 {2n+tr} {vdd} 6n {vdd} {6n+tr} 0)
 Vseln sseln 0 PWL(0 {vdd} 2n {vdd} {2n+tr} 0 6n 0 {6n+tr} {vdd})
-Vdata sdata 0 PWL(0 {vdd} 4n {vdd} {4n+tr} 0 6n 0 {6n+tr} {vdd})
+Vdata sdata 0 PWL(0 {vdd} 4n {vdd} {4n+tr} 0 5n 0 {5n+tr} {vdd})
 
 X0 sdata 0 0 0 ssel 0 0 0 sseln vdd vdd vdd y0 vdd 0 cfgmux4_1
 X1 0 sdata 0 0 0 ssel 0 0 vdd sseln vdd vdd y1 vdd 0 cfgmux4_1
@@ -29,10 +29,12 @@ C4 y4 0 5f
 run
 foreach node y0 y1 y2 y3
   meas tran selected FIND v($node) AT=3.9n
-  meas tran followed FIND v($node) AT=5.9n
+  meas tran followed FIND v($node) AT=4.9n
+  meas tran reselected FIND v($node) AT=5.9n
   meas tran released FIND v($node) AT=7.9n
   echo "selected_y_v = $&selected"
   echo "followed_y_v = $&followed"
+  echo "selected_y_v = $&reselected"
   echo "released_y_v = $&released"
 end
 meas tran idle FIND v(y4) AT=7.9n

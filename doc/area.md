@@ -1,4 +1,4 @@
-<!-- Written by tclsh scripts/area.tcl lef/wo.lef doc/area.md from lef/wo.lef and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef; do not edit. -->
+<!-- Written by tclsh scripts/area.tcl build/lef/wo.lef build/doc/area.md from build/lef/wo.lef and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef; do not edit. -->
 
 # Cell area against sg13g2_stdcell
 
@@ -7,6 +7,7 @@ The table compares every drawn wo cell with its nearest cell of the kit's sg13g2
 | Cell | Sites | Width x height (um) | Area (um2) | Kit cell | Kit width x height (um) | Kit area (um2) | Ratio | Target | Met |
 |---|---|---|---|---|---|---|---|---|---|
 | cfglatch_1 | 13 | 6.24 x 2.94 | 18.3456 | sg13g2_dlhq_1 | 8.16 x 3.78 | 30.8448 | 59.5% | at most 75% (23.1336 um2) | yes |
+| cfgmux4_1 | 18 | 8.64 x 2.94 | 25.4016 | sg13g2_mux4_1 | 10.08 x 3.78 | 38.1024 | 66.7% | at most 85% (32.38704 um2) | yes |
 | fill_1 | 1 | 0.48 x 2.94 | 1.4112 | sg13g2_fill_1 | 0.48 x 3.78 | 1.8144 | 77.8% | none |  |
 | fill_2 | 2 | 0.96 x 2.94 | 2.8224 | sg13g2_fill_2 | 0.96 x 3.78 | 3.6288 | 77.8% | none |  |
 | fill_4 | 4 | 1.92 x 2.94 | 5.6448 | sg13g2_fill_4 | 1.92 x 3.78 | 7.2576 | 77.8% | none |  |
@@ -18,4 +19,4 @@ No cell misses its target.
 
 ## Updating the report
 
-The figures were written by `tclsh scripts/area.tcl lef/wo.lef doc/area.md` from lef/wo.lef and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef. A cell that is not drawn yet has no row. When you add a cell, you must give its kit cells and its target in cells/nearest.tcl, because the report refuses a LEF cell that the table does not list.
+The figures were written by `tclsh scripts/area.tcl build/lef/wo.lef build/doc/area.md` from build/lef/wo.lef and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef. A cell that is not drawn yet has no row. When you add a cell, you must give its kit cells and its target in cells/nearest.tcl, because the report refuses a LEF cell that the table does not list.
