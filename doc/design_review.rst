@@ -3,7 +3,7 @@ Design review
 
 The wo cells and their build follow the plan as it was changed after *Design review of the wo plan*. That review found thirteen ways in which the first plan failed. The first table gives each of them with the fix that the plan now carries and with what in this project covers it.
 
-This release contains tap_1, fill_1, fill_2, fill_4 and cfglatch_1, the dense7 template with its DRC study, and ``signoff run signoff/wo.toml`` with the drc, abutment, lvs, pex, lef and original checks on the built cells. ``wo::template`` holds the row values to the kit's rule table each time it reads a template, and refuses a set that breaks one of its limits. Where the test of a row does not exist yet, the row says so and names the key in signoff/pending that keeps it open.
+This release contains tap_1, fill_1, fill_2, fill_4, cfglatch_1, cfgmux4_1 and cfgsff_1, the dense7 template with its DRC study, the area report against the kit's cells, and ``signoff run signoff/wo.toml`` with the drc, abutment, lvs, pex, lef and original checks on the built cells and the benches of the project. ``wo::template`` holds the row values to the kit's rule table each time it reads a template, and refuses a set that breaks one of its limits. Where the test of a row does not exist yet, the row says so and names the key in signoff/pending that keeps it open.
 
 Findings of the design review
 -----------------------------
@@ -56,7 +56,7 @@ Findings of the design review
      - With no select asserted, the keeper of cfgmux4_1 held Y at its last level while the Liberty function gave 0, and a one-hot ``legal`` statement left no transition from which to measure the select arcs.
      - medium
      - A stack of four small NMOS gated by S0N to S3N pulls the shared node low only when no select is asserted. ``legal`` allows complementary pairs with at most one asserted, and the select arcs start from the no-select state.
-     - Not built yet: cfgmux4_1 with signoff logic and arcs under the wider ``legal`` (``library:cell:cfgmux4_1``, ``wo:logic``, ``wo:arcs``).
+     - signoff lvs of cfgmux4_1 against its CDL, which holds the four-device pull-down gated by S0N to S3N. The mux_select bench in signoff/wo.toml, whose rows mux_selects, mux_follows, mux_releases and mux_idle hold on the extracted netlist at typ and slow: each input reaches Y while its select is asserted, and Y goes low when the select is released with the input high and when no select is asserted with every input high. The cfgmux4_1_no_pulldown fault, which opens the pull-down at its VSS end, is caught by mux_releases. The ``legal`` statement of cfgmux4_1 in signoff/wo.toml allows complementary pairs with at most one select asserted. Not built yet: signoff logic and arcs under that statement, which need the Liberty (``wo:logic``, ``wo:arcs``).
    * - 9
      - The constraint search had no bracket check and no time limit, so it could return an end of its bracket (the kit's dlhq_1 setup spans -0.29 to 0.56 ns at slow) or settle on a metastable point.
      - medium
@@ -71,7 +71,7 @@ Findings of the design review
      - inv_1 was planned in two sites (0.96 um), but one contacted finger needs 0.81 um of Activ plus 0.21 um of side clearance, 1.02 um in all.
      - medium
      - inv_1 takes three sites, and every recipe is sized at 0.51(k + 1) um per diffusion chain plus side clearance.
-     - signoff drc and abutment of cfglatch_1, which is sized by the same rule. Not built yet: inv_1 and its abutment against itself in both flips (``library:cell:inv_1``).
+     - signoff drc and abutment of cfglatch_1 and cfgmux4_1, which are sized by the same rule, in every flip against every other cell. The inverter pair of cfgmux4_1 is one such chain, with 0.255 um from each gate to its contacts except where a strap or a contact's Metal1 runs beside it. Not built yet: inv_1 and its abutment against itself in both flips (``library:cell:inv_1``).
    * - 12
      - With the NWell edge at 1.26 um, a 0.74 um NMOS ended its poly 0.03 um inside the cell, 0.06 um from the poly of the mirrored row (Gat.b is 0.18 um).
      - low
@@ -81,7 +81,7 @@ Findings of the design review
      - A transmission gate needs different gate nets on its NMOS and PMOS. Two gate contacts did not stack in the 0.62 um gap between the bands, so each split-gate column took 1.16 um and the latch lost its one site of margin.
      - low
      - The gap between the NMOS and PMOS bands is 0.92 um and holds two stacked gate contacts. Split-gate columns use NMOS up to 0.60 um and PMOS up to 0.88 um, common-gate columns up to 0.68 and 1.10 um. Gate nets leave such a column through poly in the band or through Metal2, because an isolated gate-contact pad cannot reach M1.d.
-     - ``wo::template`` refuses a split-gate band that cannot hold two stacked gate contacts, and the tcltest case template-limit-gate-pads tries it. The template study's study_split, one split-gate column in flipped rows, was clean in the kit's DRC deck. cfglatch_1 uses two split-gate columns and meets its area goal in signoff (13 sites). Not built yet: the area report (``library:report:area``) and cfgmux4_1 (``library:cell:cfgmux4_1``).
+     - ``wo::template`` refuses a split-gate band that cannot hold two stacked gate contacts, and the tcltest case template-limit-gate-pads tries it. The template study's study_split, one split-gate column in flipped rows, was clean in the kit's DRC deck. cfglatch_1 uses two split-gate columns and cfgmux4_1 uses four, and both pass signoff drc, lvs and abutment. In cfgmux4_1, S0N and S2N leave their columns through poly in the band and S1N and S3N through poly along the top edge, above PMOS of 0.42 um. The area report (the cell area document, written by ``make views``) gives cfglatch_1 at 59.5% of sg13g2_dlhq_1 (13 sites) and cfgmux4_1 at 66.7% of sg13g2_mux4_1 (18 sites), and the goals of signoff/wo.limits.toml pass on both.
 
 Second review
 -------------
@@ -98,9 +98,9 @@ A second review of the plan found two more cases. Neither has a severity assigne
      - Test or run in this project
    * - 1
      - Nothing in the tile keeps WE low at power-up, and CLR does not clear a latch while WE is high. If the driver of the write strobe comes up high, the latches are transparent, CLR has no effect, and random bits can assert two selects of a cfgmux4_1.
-     - cfglatch_1 is specified for CLR with WE low, and its ``legal`` statement excludes CLR and WE high together. The tile must gate WE with CLR. The user guide states that the strobe must stay low from the falling edge of CLR until the chain is loaded.
+     - cfglatch_1 is specified for CLR with WE low, and its ``legal`` statement excludes CLR and WE high together. The tile must hold WE low while CLR is high, for example with a cfgmux2_1 whose select is CLR and whose other input is tie_1 LO, and the driver of the strobe must be reset with the latches, because a gate on CLR alone opens again when CLR falls. The user guide states that the strobe must stay low from the falling edge of CLR until the chain is loaded.
      - The case holds for cfglatch_1: the stretch row clear_with_strobe_high of the latch_clear bench shows Q staying high through CLR while WE is high, on the extracted netlist at typ and slow. The user guide (wo cell library, section Cells) states the rule, and the ``legal`` statement of cfglatch_1 in signoff/wo.toml excludes CLR and WE together. Not built yet: the logic check under that statement (``wo:logic``) and the tile with its gated WE (``library:block:wo_tile``).
    * - 2
      - The latches_cleared row of the power-up bench can pass with CLR not connected to the latches at all. A latch started at 1 while the supply is at 0 V cannot keep the 1, and as the supply rises it may settle at 0 through its own imbalance.
      - The bench must bias each latch towards 1 during the ramp. It must also include a control run with the CLR of the latches tied low, which must end with all four Q high.
-     - Not built yet: the power-up bench, which comes with cfgpor_1 (``library:bench:cfgpor_powerup``).
+     - The case holds for cfglatch_1. In a scratch deck run with ``signoff sim`` on the extracted netlist, four latches started at 1 with ``.ic`` on ``store``, with WE, CLR and D low and the supply ramped from 0 V over 1000 us, all ended with Q low (5.1e-8 V at typ, 5.5e-7 V at slow). The started 1 drains within the first microsecond, and the bit then follows the leakage of D through the closed gate (with D high all four ended high). The latch_ramp bench in signoff/wo.toml feeds 1 nA into every ``store`` until after the ramp, about 25 times the least current that held a control latch high at slow in a sweep of ``ibias``. Its rows ramp_control and ramp_control_d1 (CLR tied low, Q must end high) and ramp_cleared and ramp_cleared_d1 (CLR high until after the ramp, Q must end low) hold at typ and slow, and the latch_ramp_no_bias fault, which removes the current, is caught by ramp_control. Not built yet: the power-up bench with cfgpor_1, which must take the same bias and control run (``library:bench:cfgpor_powerup``).

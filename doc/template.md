@@ -29,6 +29,10 @@ Pins are on Metal1. Each pin covers at least two crossings of a Metal2 track (x 
 
 A diffusion chain with k contacted gates takes 0.51 (k + 1) um including the side clearance, because the contacted poly pitch of 0.51 is wider than a site. A split-gate column (a transmission gate, with different gate nets on its NMOS and PMOS) carries its gate contacts in the column itself, with Metal1 0.16 wide. A strap that runs beside that Metal1 must then sit 0.34 from the gate instead of the kit generator's 0.255, and a contact with no Metal1 in the band stays at 0.255. The gate contact's Metal1 may run over the channel to reach M1.d (0.09 um2). A Via1 pad on a strap beside such a column comes within 0.12 of that Metal1, so those straps carry no Via1.
 
+A column whose PMOS is at most 0.42 wide (Activ from 1.79 up to 2.21) leaves room above it, under the VDD rail, for one Metal1 line from y = 2.37 to 2.53 and one poly line from y = 2.62 to 2.75. Contacts on such PMOS keep their Metal1 below 2.19, and a poly line there keeps Gat.b from every gate that ends at 2.39. Both lines can run over any number of such columns, because poly crosses under Metal1 straps and Metal1 crosses over gates.
+
+cfgmux4_1 uses this for the nets that must pass its transmission gates. Its four split-gate columns are placed with every gate and every input strap within 0.08 of a Metal2 track, so that each pin covers two crossings, which sets 0.465 from each gate to its contacts. The shared node m runs in the Metal1 line from both chains and the pull-down stack to the gate of the first inverter. S1N and S3N run in the poly line from their columns to their stack gates, and S0N and S2N, whose stack gates are next to their columns, run in poly through the band.
+
 cfglatch_1 uses two split-gate columns. Its transmission gate has the D strap 0.34 from the gate and the store contact 0.255 from it. The store Metal1 steps 0.085 away from the gate as it leaves the contact, so it keeps M1.b from the gate contact's Metal1. The enable column of its clocked NOR keeps 0.255 on both sides, because its only gate contact sits at the top of the band, where neither neighbour has Metal1. Its two gate nets cross between the columns: WEN runs in poly under the D strap and the store contact, and WE runs in Metal1 over that poly.
 
 ## Study
