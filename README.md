@@ -17,6 +17,7 @@ Pins are listed in the order of the `.SUBCKT` line of each cell's CDL.
 | Cell | Function | Pins | Width |
 |---|---|---|---|
 | cfglatch_1 | configuration bit, transparent while WE is high, cleared while CLR is high | D WE CLR Q QN VDD VSS | 13 sites (target at most 16) |
+| cfgmux4_1 | routing multiplexer with one-hot decoded selects, Y = A0&S0 \| A1&S1 \| A2&S2 \| A3&S3 | A0 A1 A2 A3 S0 S1 S2 S3 S0N S1N S2N S3N Y VDD VSS | 18 sites (target at most 22) |
 | tap_1 | NWell tie to VDD and substrate tie to VSS | VDD VSS | 2 sites |
 | fill_1, fill_2, fill_4 | rails and wells only | VDD VSS | 1, 2 and 4 sites |
 
@@ -30,6 +31,16 @@ cfglatch_1 is a static latch. D passes through a transmission gate while WE is h
 | 1 | 1 | not allowed | not allowed |
 
 A clear acts only while WE is low. WE must be low for as long as CLR is high, and it must stay low from the falling edge of CLR until the configuration chain has been loaded. A latch that is transparent during a clear keeps whatever its D holds, and random bits on the selects of a routing multiplexer can assert two of them at once and short two routing nets.
+
+cfgmux4_1 passes one of four inputs to Y. Each input has a transmission gate onto a shared node, whose NMOS is driven by Sn and whose PMOS by SnN, and two inverters in series drive Y from that node. A series stack of four small NMOS, one gated by each SnN, pulls the shared node low while no select is asserted, so Y is low and no current flows in an unconfigured or cleared mux. The selects come from the Q and QN outputs of four cfglatch_1, and the legal inputs are those that signoff/wo.toml states with `legal`:
+
+| Selects | Y |
+|---|---|
+| Sn high and SnN low for exactly one n, every other pair Sm low and SmN high | An |
+| every Sn low and every SnN high | 0 |
+| a pair with Sn equal to SnN, or two Sn high | not allowed |
+
+Two asserted selects short two routing nets through their transmission gates. This happens only while a new configuration is written over an old one, for the length of one write strobe, because every latch is cleared at power-up.
 
 ## Requirements
 
@@ -57,15 +68,15 @@ On a fresh machine you need two commands:
     make
     make test
 
-`make` builds every cell into build/. It runs one Magic batch job per cell, which writes build/gds/NAME.gds and build/mag/NAME.mag, and then writes the views build/lef/wo.lef (the `dense7` SITE and every cell) and build/cdl/wo.cdl. Each job keeps its log in its own run folder (build/cells/NAME/magic.log and build/views/magic.log), and the last lines of the log are printed when a job fails.
+`make` builds every cell into build/. It runs one Magic batch job per cell, which writes build/gds/NAME.gds and build/mag/NAME.mag, and then writes the views build/lef/wo.lef (the `dense7` SITE and every cell) and build/cdl/wo.cdl, and the area report build/doc/area.md, which compares every cell with its nearest kit cell in the kit's LEF. Each job keeps its log in its own run folder (build/cells/NAME/magic.log and build/views/magic.log), and the last lines of the log are printed when a job fails.
 
-`make test` runs the tcltest suite (tests/all.tcl), the build and then `signoff run signoff/wo.toml`, which checks drc, abutment, lvs, pex, lef and original on the built cells. Its checks that need Liberty or the routed block also run, and stay open until those exist. signoff writes its report to build/signoff/wo/report.json. A whole run takes minutes.
+`make test` runs the tcltest suite (tests/all.tcl), the build and then `signoff run signoff/wo.toml`, which checks drc, abutment, lvs, pex, lef and original on the built cells and simulates the benches in benches/ on the extracted cells at the typ and slow corners. Its checks that need Liberty or the routed block also run, and stay open until those exist. signoff writes its report to build/signoff/wo/report.json. A whole run takes minutes.
 
-`make` and `make test` write only under build/. The committed LEF is changed by exactly one target:
+`make` and `make test` write only under build/. The committed LEF and area report are changed by exactly one target:
 
     make update-views
 
-It copies build/lef/wo.lef to lef/wo.lef, and nothing else calls it. After you change a recipe, run it and commit lef/wo.lef together with the recipe. `make clean` removes build/.
+It copies build/lef/wo.lef to lef/wo.lef and build/doc/area.md to doc/area.md, and nothing else calls it. After you change a recipe, run it and commit both files together with the recipe, because `signoff run` fails when a committed view differs from the one just built. `make clean` removes build/.
 
 CI runs `bash .ci/run` in a fresh clone. The script checks that every tool and the kit are present, installs tcllib when needed, runs `make test` with a time limit of 55 minutes, and prints the open items at the end. It prints the time of each step and exits with the status of `make test`.
 
@@ -94,6 +105,9 @@ A recipe starts with `wo::template dense7 -sites N`, which draws the frame, and 
 | `wo::rect LAYER X1 Y1 X2 Y2` | paints one rectangle on the grid and returns its box |
 | `wo::poly_contact X Y ?h\|v?` | draws a poly contact with its poly pad and Metal1, whose end caps run horizontally or vertically |
 | `wo::via1 X Y` | draws a Via1 as the kit's Via1_XX with its Metal1 and Metal2 pads |
+| `wo::strap X Y1 Y2 ?LAYER?` | draws a vertical strap of the least width of its layer (Metal1 by default, or Metal2) centred on X |
+| `wo::rail VSS\|VDD X Y` | draws a Metal1 strap from a contact at X, Y to the VSS rail below or the VDD rail above |
+| `wo::gate X Y1 Y2 ?L?` | draws gate poly of length L (0.13 um by default) centred on X, for a gate that crosses the band or runs on to a contact |
 | `wo::pin PORT BOX ?LAYER?` | paints the pin shape of a port (Metal1 by default) for `wo::cell` to label |
 | `wo::class CLASS` | sets the LEF class of the cell (`CORE`, `{CORE WELLTAP}` or `{CORE SPACER}`) |
 
@@ -104,13 +118,14 @@ A recipe starts with `wo::template dense7 -sites N`, which draws the frame, and 
 | tcl/wo/ | the package `wo` | yes |
 | templates/ | row templates (dense7.tcl) | yes |
 | cells/NAME/ | layout.tcl (recipe), NAME.cdl (hand-written schematic), NAME.v (functional model) | yes |
-| scripts/ | the Magic batch script that `make` runs | yes |
+| cells/nearest.tcl | the nearest kit cells of each cell and its area target | yes |
+| scripts/ | the Magic batch script that `make` runs, and the area report script | yes |
 | benches/ | ngspice decks that `signoff run` simulates on the extracted cells | yes |
 | studies/template/ | the row template study that `make study` runs | yes |
 | lef/ | wo.lef, written only by `make update-views` | yes |
 | signoff/ | wo.toml, the locked limits files and the pending list | yes |
 | tests/ | tcltest files, with their own inputs in cases/, inputs taken from elsewhere in fixtures/ and fault patches in faults/ | yes |
-| doc/ | the row template (template.md), the design review table (design_review.rst) and the CI times (ci.md) | yes |
+| doc/ | the row template (template.md), the area report (area.md, written only by `make update-views`), the design review table (design_review.rst) and the CI times (ci.md) | yes |
 | build/ | everything that is built | never |
 
 ## Open items
