@@ -3,9 +3,9 @@
 *.PININFO D:I CLK:I Q:O VDD:B VSS:B
 * clock inverters
 MN0 cn CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
-MP0 cn CLK VDD VDD sg13_lv_pmos m=1 w=0.52u l=0.13u ng=1
+MP0 cn CLK VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 MN1 cp cn VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
-MP1 cp cn VDD VDD sg13_lv_pmos m=1 w=0.52u l=0.13u ng=1
+MP1 cp cn VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 * master: input gate open while CLK is low, inverter, clocked feedback while CLK is high
 MN2 D cn m1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MP2 D cp m1 VDD sg13_lv_pmos m=1 w=0.52u l=0.13u ng=1

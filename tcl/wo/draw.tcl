@@ -71,3 +71,36 @@ proc wo::gate {x y1 y2 {length 0.13}} {
     set half [expr {$length / 2.0}]
     wo::rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
+
+# Horizontal run centred on y, at the least width of its layer
+proc wo::run {y x1 x2 {layer metal1}} {
+    set widths [dict create metal1 [wo::template::rule M1_a] poly [wo::template::rule Gat_a]]
+    if {![dict exists $widths $layer]} {
+        wo::fail "wo::run draws metal1 or poly, not '$layer'"
+    }
+    if {$x2 <= $x1} {
+        wo::fail "run at y=$y goes from $x1 to $x2, which is not rightwards"
+    }
+    set half [expr {[dict get $widths $layer] / 2.0}]
+    wo::rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Metal2 bridge up a column, with a Via1 at each end
+proc wo::bridge {x y1 y2} {
+    if {$y2 <= $y1} {
+        wo::fail "bridge at x=$x runs from $y1 up to $y2, which is not upwards"
+    }
+    wo::via1 $x $y1
+    wo::via1 $x $y2
+    wo::strap $x $y1 $y2 metal2
+}
+
+# Poly contact at x, y, joined in poly to the gate centred on gate
+proc wo::gate_contact {x y gate {endcaps h}} {
+    set pad [expr {[wo::template::rule Cnt_a] / 2.0 + [wo::template::rule Cnt_d]}]
+    set half [expr {[wo::template::rule Gat_a] / 2.0}]
+    set metal [wo::poly_contact $x $y $endcaps]
+    wo::rect poly [expr {min($x - $pad, $gate - $half)}] [expr {$y - $pad}] \
+        [expr {max($x + $pad, $gate + $half)}] [expr {$y + $pad}]
+    return $metal
+}
