@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 ROOT := $(CURDIR)
 
-CELLS = tap_1 fill_1 fill_2 fill_4 cfglatch_1 cfgmux4_1
+CELLS = tap_1 fill_1 fill_2 fill_4 cfglatch_1 cfgmux4_1 cfgsff_1
 PACKAGE = $(wildcard tcl/wo/*.tcl) templates/dense7.tcl scripts/cell.tcl
 
 .PHONY: all cells views update-views test test-tcl signoff study clean

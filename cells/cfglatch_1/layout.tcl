@@ -56,9 +56,7 @@ wo::rect poly 2.06 0.87 2.19 1.37
 wo::pin D {1.195 0.34 1.355 2.60}
 
 # store: Metal2 between the NMOS and PMOS contacts, Metal1 and poly to the loop inverters
-wo::via1 1.87 0.48
-wo::via1 1.87 2.41
-wo::rect metal2 1.77 0.48 1.97 2.41
+wo::bridge 1.87 0.48 2.41
 wo::rect metal1 1.725 2.22 2.015 2.60
 wo::rect metal1 1.875 0.34 2.035 1.33
 wo::rect metal1 1.875 1.17 3.62 1.33

@@ -19,7 +19,7 @@ Every value is in um unless a unit is given. The rule names are those of the kit
 | well_edge | 1.26 | NWell and the template's pSD start here, over the full cell width. |
 | nwell_over | 0.31 | The NWell reaches NW.c past the top edge, so a row with no flipped row above still encloses its PMOS (NW.c) and the NWell tie of tap_1 (NW.e, 0.24). |
 | psd_over | 0.03 | pSD.i (0.30) around a PFET gate that ends at 2.67. |
-| psd_side | 0.075 | The template's pSD reaches this far past each side. Magic grows pSD by pSD.c (0.18) around P+ Activ that sits side_clearance from the side, and without this margin the grown pSD left a 0.06 step beside tap_1, whose upper half has no pSD (pSD.b in the first abutment run). |
+| psd_side | 0.075 | The template's pSD reaches this far past each side. Magic grows pSD by pSD.c (0.18) around P+ Activ that sits side_clearance from the side, and without this margin the grown pSD left a 0.06 step beside a cell without pSD (pSD.b in the first abutment run). |
 | side_clearance | 0.105 | Half of Act.b (0.21), so Activ keeps Act.b across any abutment and flip. |
 | tap_sites | 84 | The largest tap pitch at which LU.a and LU.b pass on a full row, found by the study below. The loader holds it to twice the latch-up distance plus one site, the width of tap_1's NWell tie. |
 
@@ -44,7 +44,9 @@ cfglatch_1 uses two split-gate columns. Its transmission gate has the D strap 0.
 - study_rows holds three rows of tap_1, both study cells, fill_1 and fill_2. The middle row shares VSS with a flipped row below and VDD with a flipped row above, so the widest devices face each other in both flipped pairings, and tap_1 sits above tap_1 at both rails.
 - study_taps_N is one row with tap_1 at each end, N sites apart, filled with study_common and fill_1.
 
-The run of `make study` on 2026-12-19 gave:
+tap_1 carries the template's pSD over its upper half with a hole around its NWell tie, which keeps pSD.d1 (0.03) from the tie. The tie is 0.43 wide and ends 0.31 below the top edge, so every pSD strip around the hole is at least pSD.a (0.31) wide on its own, and the tap's pSD meets a neighbour or a flipped row exactly as any other cell's does. An earlier tap_1 had no pSD in its upper half. Two such taps placed one site apart in rows that share a VDD rail left a pSD neck 0.16 wide between them (pSD.a), and signoff's abutment check found it once its sample of cell pairs included that placement.
+
+The run of `make study` on 2026-12-19 with the present tap_1 gave:
 
 | Layout | Kit DRC result |
 |---|---|
