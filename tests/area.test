@@ -124,6 +124,32 @@ test area-cfglatch-hand {the cfglatch_1 row of the committed LEF matches the han
     report_row [wo::area::report [file join $wo::root lef wo.lef] $kit_lef] cfglatch_1
 } -result {| cfglatch_1 | 13 | 6.24 x 2.94 | 18.3456 | sg13g2_dlhq_1 | 8.16 x 3.78 | 30.8448 | 59.5% | at most 75% (23.1336 um2) | yes |}
 
+# Hold the table's targets to the area goals of the locked limits file, so
+# that the report and signoff judge a cell against the same number. The
+# kit's sizes come back in nm.
+test area-targets-locked {every area goal of the limits file is its cell's target share of its kit area} -body {
+    set channel [open [file join $wo::root signoff wo.limits.toml]]
+    set text [read $channel]
+    close $channel
+    set table [wo::area::table]
+    set kit [wo::area::sizes [wo::area::kit_lef $::env(PDK_ROOT)]]
+    set goals [regexp -all -inline {\[\[goal\]\]\s*figure = "([a-z0-9_]+)\.area_um2"\s*max = ([0-9.]+)} $text]
+    set checked {}
+    foreach {all cell limit} $goals {
+        set entry [dict get $table $cell]
+        set kit_area 0.0
+        foreach name [dict get $entry kit] {
+            set kit_area [expr {$kit_area + [dict get $kit $name width] * [dict get $kit $name height] / 1e6}]
+        }
+        set share [expr {[dict get $entry target] * $kit_area / 100.0}]
+        if {abs($share - $limit) > 1e-9} {
+            error "$cell: table gives [dict get $entry target]% of $kit_area um2 = $share um2, limits file $limit um2"
+        }
+        lappend checked $cell
+    }
+    lsort $checked
+} -result {cfglatch_1 cfgmux4_1}
+
 # Run the script
 set script [file join $wo::root scripts area.tcl]
 

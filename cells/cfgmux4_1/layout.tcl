@@ -51,13 +51,14 @@ foreach {net x} {A1 0.255 A0 2.115 A2 4.575 A3 6.435} {
 }
 
 # m: chain straps and the stack's end up to a Metal1 line under the VDD rail,
-# which runs on to the gate contact of the first inverter
-wo::strap 1.185 0.34 2.53
-wo::strap 5.505 0.34 2.53
-wo::strap 2.625 0.52 2.53
-wo::rect metal1 1.105 2.37 7.53 2.53
+# which runs on to the gate contact of the first inverter. The line keeps
+# M1.b from a Via1 pad that lands on track 5 of a pin below it.
+wo::strap 1.185 0.34 2.545
+wo::strap 5.505 0.34 2.545
+wo::strap 2.625 0.52 2.545
+wo::rect metal1 1.105 2.385 7.53 2.545
 wo::gate 7.40 0.87 1.57
-wo::poly_contact 7.40 2.45 h
+wo::poly_contact 7.40 2.465 h
 
 # Stack's VSS end
 wo::rail VSS 4.065 0.80

@@ -18,6 +18,7 @@ Pins are listed in the order of the `.SUBCKT` line of each cell's CDL.
 |---|---|---|---|
 | cfglatch_1 | configuration bit, transparent while WE is high, cleared while CLR is high | D WE CLR Q QN VDD VSS | 13 sites (target at most 16) |
 | cfgmux4_1 | routing multiplexer with one-hot decoded selects, Y = A0&S0 \| A1&S1 \| A2&S2 \| A3&S3 | A0 A1 A2 A3 S0 S1 S2 S3 S0N S1N S2N S3N Y VDD VSS | 18 sites (target at most 22) |
+| cfgsff_1 | shift flip-flop of the configuration chain, Q takes D on the rising edge of CLK | D CLK Q VDD VSS | 15 sites |
 | tap_1 | NWell tie to VDD and substrate tie to VSS | VDD VSS | 2 sites |
 | fill_1, fill_2, fill_4 | rails and wells only | VDD VSS | 1, 2 and 4 sites |
 
@@ -41,6 +42,8 @@ cfgmux4_1 passes one of four inputs to Y. Each input has a transmission gate ont
 | a pair with Sn equal to SnN, or two Sn high | not allowed |
 
 Two asserted selects short two routing nets through their transmission gates. This happens only while a new configuration is written over an old one, for the length of one write strobe, because every latch is cleared at power-up.
+
+cfgsff_1 is a master-slave flip-flop with transmission gates and clocked feedback. Two inverters make the inverse clock cn and the buffered clock cp inside the cell, and an output inverter drives Q from the slave's storage node. It has no clear, because its content is shifted out before any write. A chain of cfgsff_1 holds without hold buffers: Q of one stage may drive D of the next through abutment, and the chain still shifts correctly when the clock of the second stage is up to 185 ps late at typ and 305 ps at slow (the sff_chain bench in `signoff run signoff/wo.toml`, against a specification of at least 50 ps).
 
 ## Requirements
 
@@ -136,8 +139,10 @@ Everything that is not built or not met yet is listed in signoff/pending, one ro
 
 | Figure | Value | Run |
 |---|---|---|
-| cfglatch_1 | 13 sites, 6.24 x 2.94 um, 18.346 um2 | `signoff run signoff/wo.toml`, figure cfglatch_1.area_um2 |
-| against sg13g2_dlhq_1 (8.16 x 3.78 um, 30.8448 um2) | 59.5%, against a goal of at most 75% (23.1336 um2) | the same run |
+| cfglatch_1 | 13 sites, 6.24 x 2.94 um, 18.3456 um2, 59.5% of sg13g2_dlhq_1 (target at most 75%) | `make views`, the area report |
+| cfgmux4_1 | 18 sites, 8.64 x 2.94 um, 25.4016 um2, 66.7% of sg13g2_mux4_1 (target at most 85%) | the same |
+| cfgsff_1 | 15 sites, 7.20 x 2.94 um, 21.168 um2, 43.2% of sg13g2_dfrbpq_1 (no target) | the same |
+| late clock that a cfgsff_1 chain tolerates | 185 ps at typ, 305 ps at slow | `signoff run signoff/wo.toml`, figure sff_chain.skew_ps |
 | tap pitch | 84 sites clean, 85 sites LU.a | `make study` |
 
-cfglatch_1 has 16 transistors in 13 sites. The plan's aim of 12 sites is not reached. Its diffusion is broken three times (after the strobe inverter, after the clocked NOR and before the Q inverter), and each break costs about one site. The time of each step of `make test` is in doc/ci.md.
+doc/area.md holds the whole area report. cfglatch_1 has 16 transistors in 13 sites, against the plan's aim of 12. Its diffusion is broken three times (after the strobe inverter, after the clocked NOR and before the Q inverter), and each break costs about one site. cfgmux4_1 has 16 transistors in 18 sites, against the plan's aim of 16. Its gates and input straps sit over Metal2 tracks so that every one of its 17 signal pins can be reached, which spreads each transmission-gate chain over four tracks. cfgsff_1 has 22 transistors in 15 sites, against an aim of 20. The time of each step of `make test` is in doc/ci.md.

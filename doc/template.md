@@ -23,7 +23,7 @@ Every value is in um unless a unit is given. The rule names are those of the kit
 | side_clearance | 0.105 | Half of Act.b (0.21), so Activ keeps Act.b across any abutment and flip. |
 | tap_sites | 84 | The largest tap pitch at which LU.a and LU.b pass on a full row, found by the study below. The loader holds it to twice the latch-up distance plus one site, the width of tap_1's NWell tie. |
 
-Pins are on Metal1. Each pin covers at least two crossings of a Metal2 track (x = 0.24 + 0.48 k) with a Metal1 track (y = 0.42 k, k from 1 to 6), so that the router can land a Via1 on it.
+Pins are on Metal1. Each pin covers at least two crossings of a Metal2 track (x = 0.24 + 0.48 k) with a Metal1 track (y = 0.42 k, k from 1 to 6) at which a Via1_XX pad keeps M1.b from every other net of the cell, so that the router can land a Via1 on it. Covering a crossing is not enough, because the pad is 0.29 by 0.21 um and can reach a neighbouring wire. Nothing in `make test` checks the pads. A one-off script run on 2026-12-19 placed a pad on every crossing of every signal pin of cfglatch_1, cfgmux4_1 and cfgsff_1 and found at least two clean crossings on each, after the Metal1 line of cfgmux4_1 under its VDD rail was raised by 0.015 um. The routed test block is the check that counts.
 
 ## Columns
 
