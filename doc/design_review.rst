@@ -61,7 +61,7 @@ Findings of the design review
      - The constraint search had no bracket check and no time limit, so it could return an end of its bracket (the kit's dlhq_1 setup spans -0.29 to 0.56 ns at slow) or settle on a metastable point.
      - medium
      - Both bracket ends are simulated first and must disagree. A point passes only when the output settles within the nominal clock-to-output delay plus 10%, and the bracket widens with the input slew.
-     - Not built yet: the characteriser, its tcltest with a stub simulator, and signoff arcs on cfgsff_1 at slow (``library:liberty:typ``, ``library:liberty:slow``, ``library:cell:cfgsff_1``, ``wo:arcs``).
+     - Not built yet: the characteriser, its tcltest with a stub simulator, and signoff arcs on cfgsff_1 at slow, which needs its Liberty (``library:liberty:typ``, ``library:liberty:slow``, ``wo:arcs``).
    * - 10
      - An rhigh bar of 0.5 um with its implant and SalBlock margins did not fit between the template's pSD and a flipped neighbour, and no supply current was set that would fix the resistor's length.
      - medium
