@@ -32,9 +32,9 @@ foreach {net x} $gates {
 }
 
 # S0N and S2N reach their stack gates through poly in the band, under the input straps
-wo::rect poly 1.65 1.42 2.945 1.55
+wo::run 1.485 1.65 2.945 poly
 wo::gate 2.88 1.00 1.55
-wo::rect poly 3.745 1.42 5.04 1.55
+wo::run 1.485 3.745 5.04 poly
 wo::gate 3.81 1.00 1.55
 
 # S1N and S3N reach theirs through poly along the top edge, over the narrow PMOS
@@ -42,8 +42,8 @@ foreach {from to stack_x} {0.72 3.255 3.19 5.97 3.435 3.50} {
     wo::gate $from 2.30 2.75
     wo::gate $stack_x 1.00 2.75
 }
-wo::rect poly 0.655 2.62 3.255 2.75
-wo::rect poly 3.435 2.62 6.035 2.75
+wo::run 2.685 0.655 3.255 poly
+wo::run 2.685 3.435 6.035 poly
 
 # Input straps from NMOS to PMOS contacts
 foreach {net x} {A1 0.255 A0 2.115 A2 4.575 A3 6.435} {
@@ -56,7 +56,7 @@ foreach {net x} {A1 0.255 A0 2.115 A2 4.575 A3 6.435} {
 wo::strap 1.185 0.34 2.545
 wo::strap 5.505 0.34 2.545
 wo::strap 2.625 0.52 2.545
-wo::rect metal1 1.105 2.385 7.53 2.545
+wo::run 2.465 1.105 7.53
 wo::gate 7.40 0.87 1.57
 wo::poly_contact 7.40 2.465 h
 
@@ -67,7 +67,7 @@ wo::rail VSS 4.065 0.80
 wo::strap 7.145 0.34 2.19
 wo::gate 8.045 0.87 1.57
 wo::poly_contact 8.045 1.26 v
-wo::rect metal1 7.065 1.18 8.125 1.34
+wo::run 1.26 7.065 8.125
 
 # Shared supply column
 wo::rail VSS 7.79 0.80
