@@ -38,12 +38,11 @@ wo::run 1.485 3.745 5.04 poly
 wo::gate 3.81 1.00 1.55
 
 # S1N and S3N reach theirs through poly along the top edge, over the narrow PMOS
-foreach {from to stack_x} {0.72 3.255 3.19 5.97 3.435 3.50} {
-    wo::gate $from 2.30 2.75
-    wo::gate $stack_x 1.00 2.75
+foreach {column stack_gate} {0.72 3.19 5.97 3.50} {
+    wo::gate $column 2.30 2.75
+    wo::gate $stack_gate 1.00 2.75
+    wo::run 2.685 [expr {min($column, $stack_gate) - 0.065}] [expr {max($column, $stack_gate) + 0.065}] poly
 }
-wo::run 2.685 0.655 3.255 poly
-wo::run 2.685 3.435 6.035 poly
 
 # Input straps from NMOS to PMOS contacts
 foreach {net x} {A1 0.255 A0 2.115 A2 4.575 A3 6.435} {

@@ -334,7 +334,7 @@ proc wo::area::write {out wo_lef kit_lef args} {
     append text "A cell meets its target when its area is at most that share of the kit area.\n\n"
     append text "$body\n\n"
     append text "## Updating the report\n\n"
-    append text "The figures were written by `$by` from $sources. "
+    append text "Run `make views` to write the report into build/doc/area.md and `make update-views` to copy it here. "
     append text "A cell that is not drawn yet has no row. "
     append text "When you add a cell, you must give its kit cells and its target in cells/nearest.tcl, "
     append text "because the report refuses a LEF cell that the table does not list.\n"

@@ -20,4 +20,4 @@ No cell misses its target.
 
 ## Updating the report
 
-The figures were written by `tclsh scripts/area.tcl build/lef/wo.lef build/doc/area.md` from build/lef/wo.lef and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef. A cell that is not drawn yet has no row. When you add a cell, you must give its kit cells and its target in cells/nearest.tcl, because the report refuses a LEF cell that the table does not list.
+Run `make views` to write the report into build/doc/area.md and `make update-views` to copy it here. A cell that is not drawn yet has no row. When you add a cell, you must give its kit cells and its target in cells/nearest.tcl, because the report refuses a LEF cell that the table does not list.
