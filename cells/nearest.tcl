@@ -7,7 +7,7 @@
 cfglatch_1 {kit sg13g2_dlhq_1 target 75}
 cfgmux4_1  {kit sg13g2_mux4_1 target 85}
 cfgsff_1   {kit sg13g2_dfrbpq_1}
-cfgmux2_1  {kit sg13g2_mux2_1}
+cfgmux2_1  {kit sg13g2_mux2_1 target 85}
 buf_1      {kit sg13g2_buf_1}
 buf_4      {kit sg13g2_buf_4}
 inv_1      {kit sg13g2_inv_1}

@@ -148,7 +148,7 @@ test area-targets-locked {every area goal of the limits file is its cell's targe
         lappend checked $cell
     }
     lsort $checked
-} -result {cfglatch_1 cfgmux4_1}
+} -result {cfglatch_1 cfgmux2_1 cfgmux4_1}
 
 # Run the script
 set script [file join $wo::root scripts area.tcl]
