@@ -48,19 +48,23 @@ build/extracted/done: $(CELLS:%=build/gds/%.gds) $(wildcard cells/*/*.cdl)
 	done
 	@touch $@
 
-build/extracted/%.spice: build/extracted/done ;
-.SECONDARY: $(CELLS:%=build/extracted/%.spice)
-
-# Characterisation: one ngspice session per cell and corner, run in parallel
+# Characterisation: one ngspice session per cell and corner, run in parallel.
+# The cells are judged in a second make, after extraction, so that it reads
+# the times of the netlists that extraction left. A deck runs again only when
+# its cell's netlist or description, the characteriser or the kit's index
+# values change, and the merge takes each cell's area from the LEF.
 char: extract views-lef
 	@$(MAKE) --no-print-directory -j$(JOBS) char-cells
 
 char-cells: $(LIBRARIES)
 
-CHAR_INPUTS = build/lef/wo.lef tcl/wo/char.tcl scripts/char.tcl
+CHARACTERISER = tcl/wo/char.tcl scripts/char.tcl
+KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+KIT_LIBERTY_typ = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_LIBERTY_slow = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 
 define corner_rules
-build/lib/$(1)/%.lib: build/extracted/%.spice cells/%/char.tcl $$(CHAR_INPUTS)
+build/lib/$(1)/%.lib: build/extracted/%.spice cells/%/char.tcl $$(CHARACTERISER) $$(KIT_LIBERTY_$(1))
 	@$$(TCLSH) scripts/char.tcl cell $$* $(1)
 
 build/lib/$$(LIBRARY_$(1)).lib: $$(TIMED:%=build/lib/$(1)/%.lib) build/lef/wo.lef tcl/wo/char.tcl
@@ -75,8 +79,8 @@ views: build/lef/wo.lef build/doc/area.md build/verilog/wo.v
 
 build/lef/wo.lef: $(CELLS:%=build/gds/%.gds)
 	@mkdir -p build/views
-	@echo "views $(CELLS)"
-	@cd build/views && WO_STEP=views WO_CELLS="$(CELLS)" $(MAGIC) $(ROOT)/scripts/cell.tcl > magic.log 2>&1 \
+	@echo "views of every cell"
+	@cd build/views && WO_STEP=views $(MAGIC) $(ROOT)/scripts/cell.tcl > magic.log 2>&1 \
 		|| { tail -n 20 magic.log; echo "views failed, see build/views/magic.log"; exit 1; }
 
 # Area against the kit's cells, read from both LEF files

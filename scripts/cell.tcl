@@ -6,7 +6,7 @@ if {[catch {
     package require wo
     switch -- $env(WO_STEP) {
         cell { wo::cell $env(WO_CELL) }
-        views { wo::views {*}$env(WO_CELLS) }
+        views { wo::views }
         default { error "unknown step $env(WO_STEP)" }
     }
 } problem]} {

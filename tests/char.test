@@ -303,4 +303,155 @@ test char-ceiling-over {a count one over the ceiling is refused} -body {
 } -returnCodes error -result "wo: the deck of tiny runs [expr {$wo::char::ceiling + 1}] transients,\
     over the ceiling of $wo::char::ceiling"
 
+# Legal input states
+set mux_legal "(S0 ^ S0N) & (S1 ^ S1N) & !(S0 & S1)"
+
+test char-legal-one-select {a state with one select pair asserted is legal} -body {
+    wo::char::legal_at $mux_legal {S0 1 S0N 0 S1 0 S1N 1}
+} -result 1
+
+test char-legal-two-selects {a state with two selects asserted is not legal} -body {
+    wo::char::legal_at $mux_legal {S0 1 S0N 0 S1 1 S1N 0}
+} -result 0
+
+test char-legal-pair-equal {a pair whose select equals its inverse is not legal} -body {
+    wo::char::legal_at $mux_legal {S0 1 S0N 1 S1 0 S1N 1}
+} -result 0
+
+test char-legal-unknown-pin {a statement that names a pin which is not an input is refused} -body {
+    wo::char::legal_at $mux_legal {S0 1 S0N 0 S1 0}
+} -returnCodes error -result "wo: legal '$mux_legal' names S1N, which is not an input"
+
+test char-legal-garbled {a statement with a command in it is refused when the cell is read} -body {
+    wo::char::spec::legal {S0 & [exit]}
+} -returnCodes error -result "wo: legal 'S0 & \[exit\]' uses more than pin names, 0, 1, & | ^ ! and parentheses"
+
+test char-legal-unbalanced {a statement with an open parenthesis is refused} -body {
+    wo::char::legal_at "(S0 ^ S0N" {S0 1 S0N 0}
+} -returnCodes error -match glob -result "wo: legal '(S0 ^ S0N' can't be read: *"
+
+test char-legal-sound {every side state of a sound cell is legal} -body {
+    wo::char::check_legal [wo::char::spec pair $char] {A S SN}
+} -result {}
+
+test char-legal-pair-alone {a side state that moves a select without its inverse is refused} -body {
+    wo::char::check_legal [wo::char::spec pair_alone $char] {A S SN}
+} -returnCodes error -result "wo: pair_alone: capacitance of S, side state 1 is not legal after event 1 (S 1):\
+    A=1 S=1 SN=1 breaks S ^ SN"
+
+test char-legal-start {a leakage state that starts outside the statement is refused} -body {
+    wo::char::check_legal [wo::char::spec pair_start $char] {A S SN}
+} -returnCodes error -result "wo: pair_start: leakage !A&!S, side state 0 is not legal at its start:\
+    A=0 S=0 SN=0 breaks S ^ SN"
+
+test char-legal-swapped {a constraint whose moving edge can pass the fixed one into a state outside it is refused} -body {
+    wo::char::check_legal [wo::char::spec strobe_swap $char] {D WE CLR}
+} -returnCodes error -result "wo: strobe_swap: recovery_falling of WE rise (moving edge past the fixed one)\
+    is not legal after event 1 (WE 1 moving): D=1 WE=1 CLR=1 breaks !(CLR & WE)"
+
+foreach name {cfglatch_1 cfgmux4_1 cfgsff_1} {
+    test char-legal-$name "every stimulus of $name is legal" -body {
+        set cell [wo::char::spec $name]
+        set inputs [dict keys [dict remove [dict create {*}[join [lmap item [wo::cell::ports $name] {
+            list [lindex $item 0] [lindex $item 1]
+        }]]] VDD VSS {*}[dict keys [dict get $cell outputs]]]]
+        wo::char::check_legal $cell $inputs
+    } -result {}
+}
+
+# The statement that the characteriser keeps to is the one signoff judges by
+test char-legal-as-signoff {each cell's legal statement is the one in signoff/wo.toml} -body {
+    set text [read_text [file join $wo::root signoff wo.toml]]
+    set found {}
+    foreach {all name legal} [regexp -all -inline {\[\[cell\]\]\s*name = "([a-z0-9_]+)"\s*legal = "([^"]*)"} $text] {
+        set ours [dict get [wo::char::spec $name] legal]
+        if {$ours ne $legal} {
+            error "$name: cells/$name/char.tcl gives '$ours', signoff/wo.toml '$legal'"
+        }
+        lappend found $name
+    }
+    lsort $found
+} -result {cfglatch_1 cfgmux4_1}
+
+# Write the largest capacitance of the side states
+set pair [wo::char::spec pair $char]
+set pair_tags [dict create k0 [list capacitance [lindex [dict get $pair capacitances] 0]] \
+    l0 [list leakage [lindex [dict get $pair leakages] 0]]]
+
+proc pair_group {first second} {
+    global pair pair_tags grid
+    set results [dict create k0 [dict create 0 $first 1 $second] l0 [dict create {} {leakage_pw 10.0}]]
+    set group [wo::char::cell_group $pair $pair_tags $results $grid]
+    regexp {pin \(S\) \{[^\}]*\}} $group pin
+    lmap key {capacitance rise_capacitance fall_capacitance} {
+        regexp "\\m$key : (\[^;\]*);" $pin -> value
+        set value
+    }
+}
+
+test char-capacitance-second {the larger second state is written} -body {
+    pair_group {rise_ff 0.63 fall_ff 0.64} {rise_ff 1.2 fall_ff 1.1}
+} -result {0.00115 0.0012 0.0011}
+
+test char-capacitance-first {the larger first state is written} -body {
+    pair_group {rise_ff 1.2 fall_ff 1.1} {rise_ff 0.63 fall_ff 0.64}
+} -result {0.00115 0.0012 0.0011}
+
+test char-capacitance-each-edge {each edge takes its own largest state} -body {
+    pair_group {rise_ff 1.2 fall_ff 0.64} {rise_ff 0.63 fall_ff 1.1}
+} -result {0.00115 0.0012 0.0011}
+
+test char-capacitance-missing-state {a side state missing from the output is refused} -body {
+    set output "point l0 leakage_pw=10\npoint k0 0 rise_ff=0.63 fall_ff=0.64\ntransients 2\n"
+    wo::char::results $output $pair_tags $grid
+} -returnCodes error -result "wo: missing result line for k0 at 1"
+
+test char-capacitance-missing-edge {a state line without its fall is refused} -body {
+    set output "point l0 leakage_pw=10\npoint k0 0 rise_ff=0.63 fall_ff=0.64\npoint k0 1 rise_ff=1.2\ntransients 3\n"
+    wo::char::results $output $pair_tags $grid
+} -returnCodes error -result "wo: field fall_ff missing from result line: point k0 1 rise_ff=1.2"
+
+# Merge cell groups with the area of the LEF
+set merge_root [file join $work merge]
+proc merge_case {group} {
+    global merge_root cases
+    file delete -force $merge_root
+    file mkdir [file join $merge_root build lib typ]
+    write_text [file join $merge_root build lib typ pair.lib] $group
+    set saved $wo::root
+    set wo::root $merge_root
+    try {
+        wo::char::library typ {pair} {} [file join $merge_root out.lib] [file join $cases char pair.lef]
+        read_text [file join $merge_root out.lib]
+    } finally {
+        set wo::root $saved
+    }
+}
+
+test char-library-area {the merge puts the LEF's area into a cell group} -body {
+    set text [merge_case "  cell (pair) \{\n    pg_pin (VDD) \{\n    \}\n  \}\n"]
+    regexp {cell \(pair\) \{\n    area : ([0-9.]+);\n    pg_pin} $text -> area
+    set area
+} -result 18.3456
+
+test char-library-area-twice {a cell group that has an area already is refused} -body {
+    merge_case "  cell (pair) \{\n    area : 1;\n  \}\n"
+} -returnCodes error -match glob -result "wo: */build/lib/typ/pair.lib is not a cell group of pair without its area"
+
+test char-library-other-cell {a cell group of another cell is refused} -body {
+    merge_case "  cell (tiny) \{\n  \}\n"
+} -returnCodes error -match glob -result "wo: */build/lib/typ/pair.lib is not a cell group of pair without its area"
+
+test char-library-missing {a cell with no group is refused} -body {
+    file delete -force $merge_root
+    file mkdir $merge_root
+    set saved $wo::root
+    set wo::root $merge_root
+    try {
+        wo::char::library typ {pair} {} [file join $merge_root out.lib] [file join $cases char pair.lef]
+    } finally {
+        set wo::root $saved
+    }
+} -returnCodes error -match glob -result "wo: cell pair is not characterised at typ (*/pair.lib is missing)"
+
 cleanupTests

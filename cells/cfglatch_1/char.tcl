@@ -1,6 +1,7 @@
 # cfglatch_1 characterisation
 
 drive 14e3
+legal "!(CLR & WE)"
 storage latch IQ IQN {enable WE data_in D clear CLR}
 output Q IQ
 output QN IQN
@@ -38,10 +39,31 @@ constraint min_pulse_width WE WE \
 constraint min_pulse_width CLR CLR \
     -rise {start {D 1 WE 0 CLR 0} events {{WE 1} {WE 0} {CLR 1 fixed} {CLR 0 moving}} output {Q 0} follows fixed}
 
-# Input capacitance, the larger of the open and closed latch
-capacitance D -variants {{{D 0 WE 1 CLR 0} {{D 1} {D 0}}} {{D 0 WE 0 CLR 0} {{D 1} {D 0}}}}
-capacitance WE -variants {{{D 1 WE 0 CLR 0} {{WE 1} {WE 0}}} {{D 0 WE 0 CLR 0} {{WE 1} {WE 0}}}}
-capacitance CLR -variants {{{D 1 WE 0 CLR 0} {{WE 1} {WE 0} {CLR 1} {CLR 0}}}}
+# Input capacitance in every legal state of the other inputs and, where
+# the latch is closed, with either stored level
+set variants {{{D 0 WE 1 CLR 0} {{D 1} {D 0}}}}
+foreach stored {0 1} {
+    set other [expr {!$stored}]
+    lappend variants [list [list D $stored WE 0 CLR 0] [list {WE 1} {WE 0} [list D $other] [list D $stored]]]
+}
+lappend variants {{D 0 WE 0 CLR 0} {{CLR 1} {D 1} {D 0}}}
+capacitance D -variants $variants
+
+set variants {}
+foreach stored {0 1} {
+    foreach level {0 1} {
+        lappend variants [list [list D $stored WE 0 CLR 0] [list {WE 1} {WE 0} [list D $level] {WE 1} {WE 0}]]
+    }
+}
+capacitance WE -variants $variants
+
+set variants {}
+foreach stored {0 1} {
+    foreach level {0 1} {
+        lappend variants [list [list D $stored WE 0 CLR 0] [list {WE 1} {WE 0} [list D $level] {CLR 1} {CLR 0}]]
+    }
+}
+capacitance CLR -variants $variants
 
 # Energy of inputs that leave the outputs still
 power D -when "!WE" -start {D 0 WE 0 CLR 0} -events {{D 1 rise} {D 0 fall}}

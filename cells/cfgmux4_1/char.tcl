@@ -1,6 +1,7 @@
 # cfgmux4_1 characterisation
 
 drive 12e3
+legal "(S0 ^ S0N) & (S1 ^ S1N) & (S2 ^ S2N) & (S3 ^ S3N) & !(S0 & S1) & !(S0 & S2) & !(S0 & S3) & !(S1 & S2) & !(S1 & S3) & !(S2 & S3)"
 
 output Y
 
@@ -52,15 +53,24 @@ foreach index {0 1 2 3} {
     }]
     delay $select Y -sense positive_unate -twin [list $inverse negative_unate] -variants $variants
 
-    # Capacitance of the input, selected and not, and of the select pair
-    set values [lreplace {0 0 0 0} $index $index 0]
-    capacitance A$index -variants [list \
-        [list [levels $index $values] [list [list A$index 1] [list A$index 0]]] \
-        [list [levels -1 $values] [list [list A$index 1] [list A$index 0]]]]
-    set values [lreplace {0 0 0 0} $index $index 1]
+    # Capacitance of the input with any select or none, and every level of
+    # the other inputs
+    set variants {}
+    foreach selected {-1 0 1 2 3} {
+        foreach values [others $index 0] {
+            lappend variants [list [levels $selected $values] [list [list A$index 1] [list A$index 0]]]
+        }
+    }
+    capacitance A$index -variants $variants
+
+    # Capacitance of the select pair from the no-select state, at every
+    # level of the four inputs
     set pulse [list [list $select 1 $inverse 0] [list $select 0 $inverse 1]]
-    capacitance $select -variants [list [list [levels -1 $values] $pulse]]
-    capacitance $inverse -variants [list [list [levels -1 $values] $pulse]]
+    set variants [lmap values [concat [others $index 0] [others $index 1]] {
+        list [levels -1 $values] $pulse
+    }]
+    capacitance $select -variants $variants
+    capacitance $inverse -variants $variants
 
     # Energy of an input that is not selected, and of a select whose input is low
     power A$index -when "!$select" -start [levels -1 {0 0 0 0}] \

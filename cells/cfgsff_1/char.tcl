@@ -21,8 +21,14 @@ constraint min_pulse_width CLK CLK \
     -rise {start {D 0 CLK 0} events {{CLK 1} {CLK 0} {D 1} {CLK 1 fixed} {CLK 0 moving}} output {Q 1} follows fixed} \
     -fall {start {D 0 CLK 1} events {{CLK 0} {CLK 1} {D 1} {CLK 0 fixed} {CLK 1 moving}} output {Q 1} follows moving}
 
-# Input capacitance, the larger of either clock level
-capacitance D -variants {{{D 0 CLK 0} {{D 1} {D 0}}} {{D 0 CLK 1} {{D 1} {D 0}}}}
+# Input capacitance at either clock level with either stored level
+set variants {}
+foreach stored {0 1} {
+    set toggle [list [list D [expr {!$stored}]] [list D $stored]]
+    lappend variants [list [list D $stored CLK 0] [list {CLK 1} {CLK 0} {*}$toggle]]
+    lappend variants [list [list D $stored CLK 0] [list {CLK 1} {CLK 0} {CLK 1} {*}$toggle]]
+}
+capacitance D -variants $variants
 capacitance CLK -variants {{{D 0 CLK 0} {{CLK 1} {CLK 0} {CLK 1} {CLK 0}}} {{D 1 CLK 0} {{CLK 1} {CLK 0} {CLK 1} {CLK 0}}}}
 
 # Energy of inputs that leave the output still

@@ -139,10 +139,10 @@ proc wo::char::spec {name {root ""}} {
     if {![file isfile $path]} {
         wo::fail "cell $name has no characterisation description ($path)"
     }
-    set wo::char::spec::cell [dict create name $name drive "" storage {} outputs {} \
+    set wo::char::spec::cell [dict create name $name drive "" legal "" storage {} outputs {} \
         arcs {} constraints {} capacitances {} powers {} leakages {}]
     set interpreter [interp create -safe]
-    foreach command {drive storage output delay constraint capacitance power leakage} {
+    foreach command {drive legal storage output delay constraint capacitance power leakage} {
         interp alias $interpreter $command {} wo::char::spec::$command
     }
     set script [wo::char::read_file $path]
@@ -172,6 +172,15 @@ proc wo::char::spec::drive {ohms} {
         wo::fail "drive must be a resistance in ohms, not '$ohms'"
     }
     dict set cell drive $ohms
+}
+
+# Input states that the cell may see, as signoff/wo.toml states them
+proc wo::char::spec::legal {expression} {
+    variable cell
+    if {![regexp {^[A-Za-z0-9_&|^!() \t]+$} $expression] || ![regexp {[A-Za-z]} $expression]} {
+        wo::fail "legal '$expression' uses more than pin names, 0, 1, & | ^ ! and parentheses"
+    }
+    dict set cell legal $expression
 }
 
 proc wo::char::spec::storage {kind state inverse attributes} {
@@ -341,6 +350,96 @@ proc wo::char::spec::leakage {when args} {
     set options [wo::options "leakage $when" {start {} events {}} $args]
     set variants [variants "leakage $when" $options {}]
     dict lappend cell leakages [dict create when $when variants $variants]
+}
+
+# Legal input states
+
+# Value of a legal statement at one state, a dict of input -> 0 or 1
+proc wo::char::legal_at {expression levels} {
+    set text ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|\s+|.} $expression] {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            if {![dict exists $levels $token]} {
+                wo::fail "legal '$expression' names $token, which is not an input"
+            }
+            append text [dict get $levels $token]
+        } elseif {$token in {0 1 & | ^ ! ( )} || [string is space $token]} {
+            append text $token
+        } else {
+            wo::fail "legal '$expression' holds '$token'"
+        }
+    }
+    if {[catch {expr $text} value]} {
+        wo::fail "legal '$expression' can't be read: $value"
+    }
+    expr {$value ? 1 : 0}
+}
+
+# Input states of a stimulus: the start and the state after each event
+proc wo::char::states {inputs start events} {
+    set level [dict create]
+    foreach pin $inputs {
+        dict set level $pin 0
+    }
+    set changes [list $start]
+    foreach event $events {
+        lappend changes [expr {[llength $event] % 2 ? [lrange $event 0 end-1] : $event}]
+    }
+    set result {}
+    foreach pairs $changes {
+        foreach {pin value} $pairs {
+            if {$pin ni $inputs} {
+                wo::fail "a stimulus sets $pin, which is not an input"
+            }
+            dict set level $pin $value
+        }
+        lappend result $level
+    }
+    return $result
+}
+
+# Refuse any stimulus of a cell that passes through a state its legal
+# statement excludes. A constraint's moving edge can pass the fixed one
+# during the search, so both orders are checked.
+proc wo::char::check_legal {cell inputs} {
+    set expression [dict get $cell legal]
+    if {$expression eq ""} {
+        return
+    }
+    set stimuli {}
+    foreach {key kind} {arcs delay capacitances capacitance powers power leakages leakage} {
+        foreach entry [dict get $cell $key] {
+            set index 0
+            foreach variant [dict get $entry variants] {
+                lappend stimuli "[wo::char::describe [list $kind $entry]], side state $index" {*}$variant
+                incr index
+            }
+        }
+    }
+    foreach constraint [dict get $cell constraints] {
+        dict for {edge stimulus} [dict get $constraint edges] {
+            set what "[dict get $constraint type] of [dict get $constraint pin] $edge"
+            set events [dict get $stimulus events]
+            lappend stimuli $what [dict get $stimulus start] $events
+            set marks [lmap event $events {expr {[llength $event] % 2 ? [lindex $event end] : ""}}]
+            set moving [lsearch -exact $marks moving]
+            set fixed [lsearch -exact $marks fixed]
+            set swapped [lreplace [lreplace $events $moving $moving [lindex $events $fixed]] \
+                $fixed $fixed [lindex $events $moving]]
+            lappend stimuli "$what (moving edge past the fixed one)" [dict get $stimulus start] $swapped
+        }
+    }
+    foreach {what start events} $stimuli {
+        set step 0
+        foreach state [wo::char::states $inputs $start $events] {
+            if {![wo::char::legal_at $expression $state]} {
+                set where [expr {$step ? "after event $step ([lindex $events $step-1])" : "at its start"}]
+                set levels [join [lmap {pin level} $state {string cat $pin = $level}]]
+                wo::fail "[dict get $cell name]: $what is not legal $where: $levels breaks $expression"
+            }
+            incr step
+        }
+    }
 }
 
 # Deck text
@@ -942,6 +1041,7 @@ proc wo::char::deck {name corner netlist grid} {
             wo::fail "output $output of $name is not a port of $netlist"
         }
     }
+    wo::char::check_legal $cell $inputs
     set slews [dict get $grid delay index_1]
     set loads [dict get $grid delay index_2]
     # Side states differ most where the input is slowest and the load least
@@ -1427,8 +1527,9 @@ proc wo::char::area {lef name} {
     wo::area::decimal [expr {$width * $height}] 6 1
 }
 
-# Liberty cell group of a characterised cell
-proc wo::char::cell_group {cell tags results grid area} {
+# Liberty cell group of a characterised cell. The area is left out when it is
+# empty, because the library merge takes it from the LEF.
+proc wo::char::cell_group {cell tags results grid {area ""}} {
     set name [dict get $cell name]
     set outputs [dict get $cell outputs]
     set slews [dict get $grid delay index_1]
@@ -1535,7 +1636,10 @@ proc wo::char::cell_group {cell tags results grid area} {
     }
 
     # Cell header and leakage
-    set lines [list "  cell ($name) \{" "    area : $area;"]
+    set lines [list "  cell ($name) \{"]
+    if {$area ne ""} {
+        lappend lines "    area : $area;"
+    }
     set sum 0.0
     foreach leakage $leakages {
         set sum [expr {$sum + [lindex $leakage 1]}]
@@ -1722,24 +1826,17 @@ proc wo::char::header {corner grid command} {
 }
 
 # Characterise one cell at one corner: deck, one ngspice session, results
-# and the cell's Liberty group in build/lib/CORNER/NAME.lib
+# and the cell's Liberty group in build/lib/CORNER/NAME.lib. The group has
+# no area, so that a layout change that leaves the netlist alone needs no run.
 proc wo::char {name args} {
-    set options [wo::options "wo::char $name" {corner typ netlist "" out "" lef ""} $args]
+    set options [wo::options "wo::char $name" {corner typ netlist ""} $args]
     set corner [dict get $options corner]
     wo::char::corner $corner
     set netlist [dict get $options netlist]
     if {$netlist eq ""} {
         set netlist [file join $wo::root build extracted $name.spice]
     }
-    set folder [dict get $options out]
-    if {$folder eq ""} {
-        set folder [file join $wo::root build char $name $corner]
-    }
-    set lef [dict get $options lef]
-    if {$lef eq ""} {
-        set lef [file join $wo::root build lef wo.lef]
-    }
-    set area [wo::char::area $lef $name]
+    set folder [file join $wo::root build char $name $corner]
     set grid [wo::char::grid [wo::char::kit_liberty $corner]]
 
     lassign [wo::char::deck $name $corner [file normalize $netlist] $grid] text tags cell
@@ -1760,7 +1857,7 @@ proc wo::char {name args} {
     }
     wo::say "$name $corner: $ran transients"
 
-    set group [wo::char::cell_group $cell $tags $results $grid $area]
+    set group [wo::char::cell_group $cell $tags $results $grid]
     file mkdir $library
     wo::char::write_file [file join $library $name.lib] "$group\n"
     wo::char::write_file [file join $folder transients] "$ran\n"
@@ -1782,7 +1879,13 @@ proc wo::char::library {corner cells physical out {lef ""}} {
         if {![file isfile $path]} {
             wo::fail "cell $name is not characterised at $corner ($path is missing)"
         }
-        lappend parts [string trimright [wo::char::read_file $path]]
+        set group [string trimright [wo::char::read_file $path]]
+        set opening "  cell ($name) \{\n"
+        if {[string first $opening $group] != 0 || [string match "*\n    area :*" $group]} {
+            wo::fail "$path is not a cell group of $name without its area"
+        }
+        set area "    area : [wo::char::area $lef $name];\n"
+        lappend parts [string replace $group 0 [string length $opening]-1 $opening$area]
     }
     file mkdir [file dirname $out]
     wo::char::write_file $out "[join $parts \n]\n\}\n"

@@ -1,0 +1,13 @@
+# pair characterisation
+
+drive 10e3
+legal "S ^ SN"
+output Y "A&S"
+
+# Select pair from the off state, with A at either level
+capacitance S -variants {
+    {{A 0 S 0 SN 1} {{S 1 SN 0} {S 0 SN 1}}}
+    {{A 1 S 0 SN 1} {{S 1 SN 0} {S 0 SN 1}}}
+}
+
+leakage "!A&!S" -start {A 0 S 0 SN 1} -events {}
