@@ -148,6 +148,63 @@ test device-pitch-pair {a stack with one pitch per gap gets past the argument ch
     wo::device pstack -w 0.52 -ng 3 -pitch {0.595 0.51} -sd {0.34 0.255}
 } -returnCodes error -result "wo: wo::device pstack draws in Magic, which is not running"
 
+# Hold Activ to its band of the template and to the frame
+wo::template dense7
+set values [wo::template::values dense7]
+set clearance [dict get $values side_clearance]
+set frame_enter {
+    set wo::root $scratch
+    set wo::template::current $values
+    set wo::cell::frame [dict create template dense7 width 1.92 height 2.94 sites 4]
+}
+set frame_leave {
+    set wo::root $saved_root
+    set wo::template::current ""
+    set wo::cell::frame ""
+    nothing_written $scratch
+}
+
+foreach {kind low high} {nmos 0.27 0.95 nstack 0.27 0.95 pmos 1.57 2.67 pstack 1.57 2.67 ptap 0 1.26 ntap 1.26 2.94} {
+    test device-fit-$kind-inside "$kind Activ on both edges of its band fits" \
+        -setup $frame_enter -cleanup $frame_leave -body {
+        wo::device::fit $kind [list 0.3 $low 1.0 $high]
+    } -result [list 0.3 $low 1.0 $high]
+
+    test device-fit-$kind-below "$kind Activ one step below its band is refused" \
+        -setup $frame_enter -cleanup $frame_leave -body {
+        wo::device::fit $kind [list 0.3 [format %.3f [expr {$low - 0.005}]] 1.0 $high]
+    } -returnCodes error -match glob -result "wo: wo::device $kind: its Activ from y = * um leaves the *, from $low to $high um"
+
+    test device-fit-$kind-above "$kind Activ one step above its band is refused" \
+        -setup $frame_enter -cleanup $frame_leave -body {
+        wo::device::fit $kind [list 0.3 $low 1.0 [format %.3f [expr {$high + 0.005}]]]
+    } -returnCodes error -match glob -result "wo: wo::device $kind: its Activ from y = * um leaves the *, from $low to $high um"
+}
+
+test device-fit-sides {Activ at the side clearance of both sides of a 4-site frame fits} \
+    -setup $frame_enter -cleanup $frame_leave -body {
+    wo::device::fit nmos [list $clearance 0.27 [expr {1.92 - $clearance}] 0.87]
+} -result [list $clearance 0.27 [expr {1.92 - $clearance}] 0.87]
+
+test device-fit-left {Activ one step past the left side clearance is refused} \
+    -setup $frame_enter -cleanup $frame_leave -body {
+    wo::device::fit nmos [list [expr {$clearance - 0.005}] 0.27 1.0 0.87]
+} -returnCodes error -result "wo: wo::device nmos: its Activ from x = [expr {$clearance - 0.005}] to 1.0 um\
+    leaves the frame of 4 sites, whose Activ must lie from $clearance to [expr {1.92 - $clearance}] um"
+
+test device-fit-right {Activ one step past the right side clearance is refused} \
+    -setup $frame_enter -cleanup $frame_leave -body {
+    wo::device::fit pmos [list 0.3 1.79 [expr {1.92 - $clearance + 0.005}] 2.67]
+} -returnCodes error -match glob -result "wo: wo::device pmos: its Activ from x = 0.3 to * um leaves the frame of 4 sites*"
+
+test device-fit-no-frame {a device with a template but no frame is refused} -setup {
+    set wo::root $scratch
+    set wo::template::current $values
+    set wo::cell::frame ""
+} -cleanup $frame_leave -body {
+    wo::device::fit nmos {0.3 0.27 1.0 0.87}
+} -returnCodes error -result "wo: wo::device nmos draws in a cell frame; start with wo::template NAME -sites N"
+
 set wo::root $saved_root
 file delete -force $scratch
 cleanupTests

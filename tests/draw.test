@@ -6,7 +6,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require wo
 
 # Outside Magic a call that passes its checks stops at the first paint
-set stops_at_paint {invalid command name "::magic::box"}
+set stops_at_paint {wo: wo::paint draws in Magic, which is not running}
 
 # Check the direction of straps, gates, runs and bridges
 test draw-strap-down {a strap from a higher to a lower y is refused} -body {

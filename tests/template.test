@@ -173,4 +173,26 @@ test template-rules-missing {the rule table must be in the kit} -setup {
 } -returnCodes error -match glob -result "wo: the kit's rule table */sg13g2_tech_default.json is missing"
 
 file delete -force $scratch
+# Check the frame width
+test template-sites-zero {a frame of zero sites is refused} -body {
+    wo::template dense7 -sites 0
+} -returnCodes error -result "wo: wo::template -sites must be a whole number of at least 1, not '0'"
+
+test template-sites-word {a frame width that is not a number is refused} -body {
+    wo::template dense7 -sites four
+} -returnCodes error -result "wo: wo::template -sites must be a whole number of at least 1, not 'four'"
+
+test template-sites-one {a frame of one site gets past the checks} -body {
+    wo::template dense7 -sites 1
+} -returnCodes error -result "wo: wo::template dense7 -sites 1 draws in Magic, which is not running"
+
+test template-progress {loading a template prints its site, rails, tracks and well edges} -body {
+    set channel [open |[list [info nameofexecutable] << "lappend auto_path [file join $wo::root tcl]
+        package require wo
+        wo::template dense7"] r]
+    set text [read $channel]
+    close $channel
+    lmap line [split [string trim $text] \n] {lindex [split [string trim [string range $line 4 end]]] 0}
+} -result {template SITE rails tracks NWell NMOS}
+
 cleanupTests

@@ -128,6 +128,11 @@ proc wo::cell::label_ports {name ports} {
     }
 }
 
+# Whether Magic holds a cell of this name; it answers with the name or 0
+proc wo::cell::in_memory {name} {
+    expr {[::magic::cellname list exists $name] eq $name}
+}
+
 # Open a fresh, empty edit cell and clear what the last recipe left
 proc wo::cell::begin {name} {
     variable frame ""
@@ -136,7 +141,7 @@ proc wo::cell::begin {name} {
     variable class CORE
     set wo::cell::name $name
     set wo::template::current ""
-    if {![catch {::magic::cellname list exists $name} found] && $found} {
+    if {[wo::cell::in_memory $name]} {
         ::magic::cellname delete $name
     }
     ::magic::cellname create $name
@@ -146,7 +151,7 @@ proc wo::cell::begin {name} {
 
 # Drop a half-drawn cell, leaving an empty cell in the editor
 proc wo::cell::discard {name} {
-    if {[catch {::magic::cellname list exists wo_discard} found] || !$found} {
+    if {![wo::cell::in_memory wo_discard]} {
         ::magic::cellname create wo_discard
     }
     ::magic::load wo_discard
@@ -176,9 +181,7 @@ proc wo::cell::lef_properties {} {
 proc wo::cell {name} {
     set recipe [wo::cell::recipe $name]
     set ports [wo::cell::ports $name]
-    if {[info commands ::magic::paint] eq ""} {
-        wo::fail "wo::cell draws in Magic, which is not running"
-    }
+    wo::need_magic "wo::cell draws"
     wo::say "cell $name from [file tail [file dirname $recipe]]/layout.tcl"
 
     # draw in a fresh cell, and drop it on any failure
@@ -203,6 +206,7 @@ proc wo::cell {name} {
     file mkdir $mag $gds
     ::magic::select top cell
     ::magic::gds write [file join $gds $name.gds]
+    ::magic::select clear
     wo::cell::save_in $mag $name
     wo::say "wrote build/mag/$name.mag and build/gds/$name.gds"
     return $name

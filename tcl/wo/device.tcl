@@ -87,18 +87,53 @@ proc wo::device::bottom {kind opts} {
     }
 }
 
-proc wo::device::need_magic {kind} {
-    if {[info commands ::magic::paint] eq ""} {
-        wo::fail "wo::device $kind draws in Magic, which is not running"
+# Band of a device kind in the loaded template, as a low and high y and a name
+proc wo::device::band {kind} {
+    switch -- $kind {
+        nmos - nstack {
+            list [wo::template::get nmos_bottom] [wo::template::get nmos_top_common] "NMOS band"
+        }
+        pmos - pstack {
+            list [wo::template::get pmos_bottom_common] [wo::template::get pmos_top] "PMOS band"
+        }
+        ptap { list 0 [wo::template::get well_edge] "substrate below the NWell edge" }
+        ntap { list [wo::template::get well_edge] [wo::template::get row_height] "NWell" }
     }
+}
+
+# Refuse Activ that leaves the device's band of the template, or comes
+# closer to a side of the frame than the template's side clearance
+proc wo::device::fit {kind activ} {
+    if {$wo::cell::frame eq ""} {
+        wo::fail "wo::device $kind draws in a cell frame; start with wo::template NAME -sites N"
+    }
+    lassign $activ x1 y1 x2 y2
+    lassign [wo::device::band $kind] low high band
+    set eps 1e-6
+    if {$y1 < $low - $eps || $y2 > $high + $eps} {
+        wo::fail "wo::device $kind: its Activ from y = $y1 to $y2 um leaves the $band, from $low to $high um"
+    }
+    set clearance [wo::template::get side_clearance]
+    set width [dict get $wo::cell::frame width]
+    set left $clearance
+    set right [wo::snap [expr {$width - $clearance}]]
+    if {$x1 < $left - $eps || $x2 > $right + $eps} {
+        wo::fail "wo::device $kind: its Activ from x = $x1 to $x2 um leaves the frame of\
+            [dict get $wo::cell::frame sites] sites, whose Activ must lie from $left to $right um"
+    }
+    return $activ
 }
 
 # Draw one device; returns a dict of um boxes (gate, poly, sd, activ)
 proc wo::device {kind args} {
     set opts [wo::device::arguments $kind $args]
-    wo::device::need_magic $kind
+    wo::need_magic "wo::device $kind draws"
     dict set opts y [wo::device::bottom $kind $opts]
     dict with opts {}
+
+    # Check the height before a generator draws a device that can't fit
+    set top [wo::snap [expr {$y + ($kind in {ptap ntap} ? $l : $w)}]]
+    wo::device::fit $kind [list [wo::template::get side_clearance] $y [wo::template::get side_clearance] $top]
     wo::say "device $kind w=$w l=$l ng=$ng m=$m at x=$x y=$y"
     switch -- $kind {
         nmos - pmos { return [wo::device::mos $kind $w $l $ng $m $x $y $sd] }
@@ -122,9 +157,16 @@ proc wo::device::mos {kind w l ng m x y sd} {
     # draw at the origin and read the shapes back from a saved copy
     ::magic::cellname create $name
     ::magic::load $name
-    ${generator}_draw $parameters
-    wo::cell::save_in $folder $name
-    set rects [wo::mag_rects [file join $folder $name.mag]]
+    try {
+        ${generator}_draw $parameters
+        wo::cell::save_in $folder $name
+        set rects [wo::mag_rects [file join $folder $name.mag]]
+    } on error {problem options} {
+        wo::device::drop $target $name
+        return -options $options $problem
+    } finally {
+        file delete [file join $folder $name.mag]
+    }
 
     # keep only the contact metal and leave the wells to the template
     foreach box [wo::lookup $rects metal1] {
@@ -140,6 +182,10 @@ proc wo::device::mos {kind w l ng m x y sd} {
     set activ [wo::device::extent [concat [dict get $rects $diff_layer] [dict get $rects $contact_layer] $gates]]
     set dx [expr {$x - [lindex [wo::centre [lindex $gates 0]] 0]}]
     set dy [expr {$y - [lindex $activ 1]}]
+    if {[catch {wo::device::fit $kind [wo::shift $activ $dx $dy]} problem options]} {
+        wo::device::drop $target $name
+        return -options $options $problem
+    }
 
     # place and flatten into the target cell
     ::magic::load $target
@@ -161,6 +207,12 @@ proc wo::device::mos {kind w l ng m x y sd} {
         poly [lmap box [lsort -real -index 0 [dict get $rects poly]] {wo::shift $box $dx $dy}] \
         sd $sd \
         activ [wo::shift $activ $dx $dy]]
+}
+
+# Go back to the target cell and forget a scratch device
+proc wo::device::drop {target name} {
+    ::magic::load $target
+    ::magic::cellname delete $name
 }
 
 # Metal1 over a contact area, with endcaps where the cut squares reach its ends
@@ -211,6 +263,7 @@ proc wo::device::stack {kind w l x y sd pitch} {
     set right [wo::snap [expr {[lindex $centres end] + $right_sd}]]
     set half [expr {$cut / 2.0}]
     set activ [list [wo::snap [expr {$left - $half - $surround}]] $y [wo::snap [expr {$right + $half + $surround}]] $top]
+    wo::device::fit $kind $activ
     wo::paint $diff $activ
     set gates {}
     set polys {}
@@ -240,6 +293,7 @@ proc wo::device::tap {kind w l x y} {
     set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
     set contact [expr {$kind eq "ptap" ? "psc" : "nsc"}]
     set activ [list $x $y [wo::snap [expr {$x + $w}]] [wo::snap [expr {$y + $l}]]]
+    wo::device::fit $kind $activ
     wo::paint $diff $activ
     lassign $activ x1 y1 x2 y2
     set cut [list [wo::snap [expr {$x1 + $surround}]] [wo::snap [expr {$y1 + $surround}]] \

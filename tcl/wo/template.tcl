@@ -174,19 +174,37 @@ proc wo::template::get {key} {
     dict get $current $key
 }
 
+# Progress block of a loaded template
+proc wo::template::describe {name values} {
+    dict with values {}
+    set tracks [expr {round($row_height / $m1_pitch)}]
+    set half [expr {$rail_width / 2.0}]
+    wo::say "template $name from templates/$name.tcl"
+    wo::say "  SITE $name [format %.2f $site_width] x [format %.2f $row_height] um, taps at most $tap_sites sites apart"
+    wo::say "  rails VSS at y = 0 and VDD at y = $row_height, Metal1 $rail_width um wide"
+    wo::say "  tracks Metal1 horizontal every $m1_pitch um ($tracks per row), Metal2 vertical every $site_width um from x = $m2_offset"
+    wo::say "  NWell from y = $well_edge to [wo::snap [expr {$row_height + $nwell_over}]] um, pSD from y = $well_edge to\
+        [wo::snap [expr {$row_height + $psd_over}]] um and $psd_side um past each side"
+    wo::say "  NMOS band y = $nmos_bottom to $nmos_top_common um, PMOS band y = $pmos_bottom_common to $pmos_top um"
+}
+
 # Load a template and draw the frame of a cell of the given width
 proc wo::template {name args} {
-    set opts [wo::options "wo::template $name" {sites 0 psd yes} $args]
-    set values [wo::template::values $name]
+    set opts [wo::options "wo::template $name" {sites "" psd yes} $args]
     set sites [dict get $opts sites]
-    if {$sites eq 0} {
-        set wo::template::current $values
-        return $values
+    if {$sites ne ""} {
+        wo::whole "wo::template -sites" $sites 1
     }
-    wo::whole "wo::template -sites" $sites 1
     if {![string is boolean -strict [dict get $opts psd]]} {
         wo::fail "wo::template -psd takes yes or no, not '[dict get $opts psd]'"
     }
+    set values [wo::template::values $name]
+    wo::template::describe $name $values
+    if {$sites eq ""} {
+        set wo::template::current $values
+        return $values
+    }
+    wo::need_magic "wo::template $name -sites $sites draws"
     set wo::template::current $values
     dict with values {}
     set width [wo::snap [expr {$sites * $site_width}]]

@@ -11,6 +11,19 @@ proc wo::fail {message} {
     return -code error -errorcode {WO FAIL} "wo: $message"
 }
 
+# Refuse to work outside Magic or in a technology other than the kit's,
+# which Magic falls back to without a word when its rc file is not found
+proc wo::need_magic {what} {
+    if {[info commands ::magic::paint] eq ""} {
+        wo::fail "$what in Magic, which is not running"
+    }
+    set tech [::magic::tech name]
+    if {$tech ne $wo::technology} {
+        wo::fail "Magic runs the technology '$tech', not $wo::technology; start it with\
+            -rcfile \$PDK_ROOT/$wo::technology/libs.tech/magic/$wo::technology.magicrc"
+    }
+}
+
 # Value of a dict key, or a default
 proc wo::lookup {values key {default {}}} {
     if {[dict exists $values $key]} {
@@ -31,7 +44,7 @@ proc wo::on_grid {name value {least ""}} {
     if {abs($steps - round($steps)) > 1e-6} {
         wo::fail "$name $value is off the $wo::grid um grid"
     }
-    return [expr {round($steps) * $wo::grid}]
+    return [wo::snap $value]
 }
 
 proc wo::whole {name value least} {
@@ -57,9 +70,10 @@ proc wo::options {what defaults words} {
     return $result
 }
 
-# Round to the layout grid
+# Round to the layout grid. The step count is scaled in whole nm, so that the
+# result prints as its short decimal (0.95, not 0.9500000000000001).
 proc wo::snap {value} {
-    expr {round($value / $wo::grid) * $wo::grid}
+    expr {round($value / $wo::grid) * round($wo::grid * 1000) / 1000.0}
 }
 
 # Box arithmetic on {x1 y1 x2 y2} lists
@@ -76,6 +90,7 @@ proc wo::centre {box} {
 
 # Paint one rectangle, in um, in the edit cell
 proc wo::paint {layer box} {
+    wo::need_magic "wo::paint draws"
     lassign $box x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
         wo::fail "empty $layer box $box"

@@ -1,0 +1,185 @@
+# wo in Magic sessions
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set source_root [file dirname [file dirname $cases]]
+lappend auto_path [file join $source_root tcl]
+package require wo
+
+set work [file join $source_root build tests magic]
+set rc_file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A project of its own for each case: the package, the template and the
+# cells, with the cells of these tests where a case asks for them
+proc project {name {own no}} {
+    global work source_root cases
+    set project_root [file join $work $name]
+    file delete -force $project_root
+    file mkdir $project_root
+    foreach folder {tcl templates cells} {
+        file copy [file join $source_root $folder] [file join $project_root $folder]
+    }
+    if {$own} {
+        foreach cell [glob -type d -directory [file join $cases magic cells] *] {
+            file copy $cell [file join $project_root cells [file tail $cell]]
+        }
+    }
+    return $project_root
+}
+
+# Run steps in one Magic session and return one line per step: ok and its
+# result, or error and its message. Magic's own output is left in session.log.
+proc session {project_root steps {rc ""}} {
+    global rc_file
+    if {$rc eq ""} {
+        set rc $rc_file
+    }
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on PATH"
+    }
+    set script [list "lappend auto_path [list [file join $project_root tcl]]"]
+    lappend script "set channel \[open [list [file join $project_root session.out]] w\]"
+    foreach step [concat [list {package require wo}] $steps] {
+        lappend script "if {\[catch [list $step] result\]} {puts \$channel \"error \$result\"} else {puts \$channel \"ok \$result\"}"
+    }
+    lappend script "close \$channel" "quit -noprompt"
+    write_text [file join $project_root session.tcl] "[join $script \n]\n"
+    set here [pwd]
+    cd $project_root
+    try {
+        exec magic -dnull -noconsole -rcfile $rc [file join $project_root session.tcl] < /dev/null > [file join $project_root session.log] 2>@1
+    } finally {
+        cd $here
+    }
+    split [string trim [read_text [file join $project_root session.out]]] \n
+}
+
+proc macros {path} {
+    regexp -all -inline -line {^MACRO \S+} [read_text $path]
+}
+
+# Fail when the step list holds an error that the case did not expect
+proc all_ok {lines} {
+    foreach line $lines {
+        if {![string match "ok *" $line] && $line ne "ok"} {
+            error "a step failed: $line"
+        }
+    }
+    return ok
+}
+
+# Write one cell's views after another cell was drawn in the same session
+test magic-views-after-cell {wo::views of one cell after wo::cell of another writes the named cell} -body {
+    set project_root [project after_cell]
+    set lines [session $project_root {{wo::cell cfgmux4_1} {wo::cell cfglatch_1} {wo::views cfgmux4_1}}]
+    all_ok $lines
+    list [lindex $lines end] [macros [file join $project_root build lef cfgmux4_1.lef]] \
+        [file exists [file join $project_root build cdl cfgmux4_1.cdl]] \
+        [file exists [file join $project_root build lef wo.lef]] [file exists [file join $project_root build cdl wo.cdl]]
+} -result {{ok cfgmux4_1} {{MACRO cfgmux4_1}} 1 0 0}
+
+test magic-cell-twice {wo::cell of the same cell twice in one session draws it again} -body {
+    set project_root [project twice]
+    set lines [session $project_root {{wo::cell cfglatch_1} {wo::cell cfglatch_1} {wo::views cfglatch_1}}]
+    all_ok $lines
+    list [lrange $lines 1 end] [macros [file join $project_root build lef cfglatch_1.lef]]
+} -result {{{ok cfglatch_1} {ok cfglatch_1} {ok cfglatch_1}} {{MACRO cfglatch_1}}}
+
+# Leave the library files to the run over every cell
+test magic-views-keeps-library {wo::views of one cell in a fresh session leaves wo.lef and wo.cdl alone} -body {
+    set project_root [project keeps_library]
+    all_ok [session $project_root {{wo::cell cfgmux4_1}}]
+    write_text [file join $project_root build lef wo.lef] "library LEF\n"
+    write_text [file join $project_root build cdl wo.cdl] "library CDL\n"
+    all_ok [session $project_root {{wo::views cfgmux4_1}}]
+    list [read_text [file join $project_root build lef wo.lef]] [read_text [file join $project_root build cdl wo.cdl]] \
+        [macros [file join $project_root build lef cfgmux4_1.lef]]
+} -result [list "library LEF\n" "library CDL\n" {{MACRO cfgmux4_1}}]
+
+test magic-views-unknown-second {wo::views with an unknown second name writes nothing} -body {
+    set project_root [project unknown_second]
+    all_ok [session $project_root {{wo::cell cfgmux4_1}}]
+    set lines [session $project_root {{wo::views cfgmux4_1 nosuchcell}}]
+    list [lindex $lines end] [glob -nocomplain -directory [file join $project_root build] lef/* cdl/*]
+} -match glob -result {{error wo: unknown cell 'nosuchcell' (no folder */cells/nosuchcell)} {}}
+
+test magic-views-unbuilt {wo::views of a cell that was never built writes nothing} -body {
+    set project_root [project unbuilt]
+    all_ok [session $project_root {{wo::cell cfgmux4_1}}]
+    set lines [session $project_root {{wo::views cfgmux4_1 cfglatch_1}}]
+    list [lindex $lines end] [glob -nocomplain -directory [file join $project_root build] lef/* cdl/*]
+} -match glob -result {{error wo: cell cfglatch_1 is not built (*/build/mag/cfglatch_1.mag is missing);\
+    run wo::cell cfglatch_1 or make cells first} {}}
+
+test magic-views-library {wo::views with no name writes every cell and the library files} -body {
+    set project_root [project library]
+    set steps [lmap cell [wo::views::cells] {list wo::cell $cell}]
+    all_ok [session $project_root [concat $steps {wo::views}]]
+    list [llength [macros [file join $project_root build lef wo.lef]]] [llength [wo::views::cells]] \
+        [regexp -all -line {^\.SUBCKT} [read_text [file join $project_root build cdl wo.cdl]]]
+} -result [list [llength [wo::views::cells]] [llength [wo::views::cells]] [llength [wo::views::cells]]]
+
+# Refuse the technology that Magic falls back to without its rc file
+test magic-wrong-rc {the package refuses to load when Magic runs without the kit's technology} -body {
+    set project_root [project wrong_rc]
+    lindex [session $project_root {} [file join $project_root nokit.magicrc]] 0
+} -result "error wo: Magic runs the technology 'minimum', not ihp-sg13g2; start it with\
+    -rcfile \$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+
+# Devices that do not fit the template, drawn in one session
+set probe {
+    wo::cell::begin probe_1
+    wo::template dense7 -sites 6
+}
+proc painted {project_root} {
+    set rects [wo::mag_rects [file join $project_root probe_1.mag]]
+    lsort [dict keys [dict remove $rects checkpaint]]
+}
+
+test magic-device-too-wide {an NMOS 50 um wide stops and draws nothing} -body {
+    set project_root [project too_wide]
+    set lines [session $project_root [list $probe {wo::device nmos -w 50} {wo::cell::save_in . probe_1}]]
+    list [lindex $lines 2] [painted $project_root]
+} -result {{error wo: wo::device nmos: its Activ from y = 0.27 to 50.27 um leaves the NMOS band, from 0.27 to 0.95 um} {metal1 nwell}}
+
+test magic-device-too-long {an NMOS with a 5 um gate in a 6-site frame stops and draws nothing} -body {
+    set project_root [project too_long]
+    set lines [session $project_root [list $probe {wo::device nmos -w 0.5 -l 5 -x 2} {wo::cell::save_in . probe_1}]]
+    list [lindex $lines 2] [painted $project_root] [glob -nocomplain -directory [file join $project_root build cells] */*.mag]
+} -match glob -result {{error wo: wo::device nmos: its Activ from x = * um leaves the frame of 6 sites,\
+    whose Activ must lie from 0.105 to 2.775 um} {metal1 nwell} {}}
+
+test magic-device-widest {the widest NMOS of the band in a 6-site frame is drawn} -body {
+    set project_root [project widest]
+    set lines [session $project_root [list $probe {dict get [wo::device nmos -w 0.68 -x 1.44] activ} {wo::cell::save_in . probe_1}]]
+    all_ok $lines
+    list [lindex $lines 2] [expr {"ndiff" in [painted $project_root]}]
+} -match glob -result {{ok * 0.27 * 0.95} 1}
+
+# A recipe that fails leaves no scratch cell and no view behind
+test magic-recipe-fails-clean {a recipe whose device does not fit leaves nothing under build/} -body {
+    set project_root [project fails_clean yes]
+    set lines [session $project_root {{wo::cell toolong_1}}]
+    set found {}
+    foreach folder {gds mag cells/toolong_1} {
+        lappend found {*}[glob -nocomplain -type f -directory [file join $project_root build $folder] *.gds *.mag]
+    }
+    list [lindex $lines end] $found
+} -match glob -result {{error wo: recipe of toolong_1 failed: wo::device pmos: its Activ from x = *} {}}
+
+cleanupTests
