@@ -1,7 +1,7 @@
 Design review
 =============
 
-The wo cells and their build follow the plan as it was changed after *Design review of the wo plan*. That review found thirteen ways in which the first plan failed. The first table gives each of them with the fix that the plan now carries and with what in this project covers it.
+The wo cells and their build follow the plan as it was changed after *Design review of the wo plan*. The first part of that review found thirteen ways in which the first plan failed. Its section "Review of the plan's changes for the rest of the core" then worked cases through the parts that are still to be built, and found five more, numbered 14 to 18. The first two tables give each finding with the fix that the plan now carries and with what in this project covers it or will cover it.
 
 This release contains tap_1, fill_1, fill_2, fill_4, cfglatch_1, cfgmux4_1 and cfgsff_1, the dense7 template with its DRC study, the area report against the kit's cells, the Liberty views at typ and slow with the Verilog models, the routed test block wo_tile, and ``signoff run signoff/wo.toml`` with the drc, abutment, lvs, pex, lef, original, routed, logic, liberty and arcs checks on the built cells and the benches of the project. ``wo::template`` holds the row values to the kit's rule table each time it reads a template, and refuses a set that breaks one of its limits. Where the test of a row does not exist yet, the row says so and names the key in signoff/pending that keeps it open.
 
@@ -21,7 +21,7 @@ Findings of the design review
      - cfgpor_1 raised CLR, but no cell had a CLR input. The latches powered up at random, and in 11 of the 16 states of four select latches a cfgmux4_1 had two selects asserted, which shorts two routing nets (about 120 uA per mux at typ).
      - high
      - cfglatch_1 has a CLR input that forces Q low and QN high, and CLR reaches every latch through buf_4. cfgsff_1 has no clear, because its content is shifted out before any write.
-     - signoff lvs of cfglatch_1 against its CDL, which has the CLR port and names the storage node ``store``. The cfglatch_1_store_cut fault in signoff/wo.toml, which lvs catches. The latch_clear bench in signoff/wo.toml, whose rows latch_loads, latch_clears and latch_clears_qn hold a clear with WE low on the extracted netlist at typ and slow. Not built yet: signoff logic on cfglatch_1, which needs its Liberty (``wo:logic``), and the power-up bench with its rows latches_cleared and powerup_current at five corners (``library:bench:cfgpor_powerup``).
+     - signoff lvs of cfglatch_1 against its CDL, which has the CLR port and names the storage node ``store``. The cfglatch_1_store_cut fault in signoff/wo.toml, which lvs catches. The latch_clear bench in signoff/wo.toml, whose rows latch_loads, latch_clears and latch_clears_qn hold a clear with WE low on the extracted netlist at typ and slow. signoff logic, liberty and arcs pass on cfglatch_1 at typ and slow, with CLR as the clear of its Liberty latch group and arcs from CLR to Q and QN. Not built yet: the power-up bench with its rows latches_cleared, control_latches_set and powerup_current at the corners of cfgpor_1 (``library:bench:cfgpor_powerup``).
    * - 2
      - The kit's run_lvs.py exits 0 when the netlists differ, because the deck only writes "Netlists don't match" to its log. ``make substrate`` would pass a mismatch, and neither substrate fault would be caught.
      - high
@@ -30,8 +30,8 @@ Findings of the design review
    * - 3
      - cfgpor_1 was to be simulated only at tt 25 C and ss 125 C. A diode stack's release moves by 356 mV across ss and ff at -40 C and 125 C, so a design that passed both planned corners did not release at 1.08 V and -40 C.
      - high
-     - cfgpor_1 has its own analog configuration, signoff/cfgpor.toml, with five corners (tt, and ss and ff at -40 C and 125 C, with rhigh at wcs and bcs). Its release must lie between 0.45 and 1.0 V.
-     - The locked limits of that configuration exist with release_dc and release_ramp. Not built yet: cfgpor_1, signoff/cfgpor.toml and its benches (``library:cell:cfgpor_1``, ``library:bench:cfgpor_1``, ``cfgpor:spec:*``).
+     - cfgpor_1 has its own analog configuration, signoff/cfgpor.toml, which simulates it at ss and ff at -40 C and 125 C as well as at typ. Row 14 pairs each of these with both rhigh corners. Its release must lie between 0.45 and 1.0 V.
+     - The locked limits of cfgpor_1 hold release_dc and release_ramp at every corner. Not built yet: cfgpor_1, signoff/cfgpor.toml and its benches (``library:cell:cfgpor_1``, ``library:bench:cfgpor_1``, ``cfgpor:spec:*``).
    * - 4
      - The ``sub`` port of cfgpor_1 was a label on PWell. Magic's ``lef write`` puts no pin on a well, so the LEF lacked ``sub`` while the CDL and Liberty had it, and the block netlist could not connect it.
      - high
@@ -51,7 +51,7 @@ Findings of the design review
      - ``make`` copied the built views over the committed ones before signoff's rebuilt check compared them, so a recipe changed without its views always passed.
      - medium
      - ``make`` and ``make test`` write only under build/. ``make update-views`` alone copies the built views into the committed places, and nothing calls it.
-     - The Makefile, in which update-views is the only target that writes lef/wo.lef. The rebuilt entry of signoff/wo.toml holds lef/wo.lef to build/lef/wo.lef, and the stale_views fault (fill_4 widened in its recipe without its views) is caught by rebuilt.
+     - The Makefile, in which update-views is the only target that writes the committed views (lef/wo.lef, doc/area.md, the two Liberty files in lib/ and verilog/wo.v). The rebuilt entries of signoff/wo.toml hold each of them to the view just built under build/, and the stale_views fault (fill_4 widened in its recipe without its views) is caught by rebuilt.
    * - 8
      - With no select asserted, the keeper of cfgmux4_1 held Y at its last level while the Liberty function gave 0, and a one-hot ``legal`` statement left no transition from which to measure the select arcs.
      - medium
@@ -66,7 +66,7 @@ Findings of the design review
      - An rhigh bar of 0.5 um with its implant and SalBlock margins did not fit between the template's pSD and a flipped neighbour, and no supply current was set that would fix the resistor's length.
      - medium
      - cfgpor_1 may leave out the template NWell and pSD over its resistor and carries its own ties. Its supply current is limited to 10 uA, which sets the resistor and the width (about 1.4 kOhm per site and bar).
-     - The locked limits of signoff/cfgpor.toml exist with supply_current. Not built yet: the DRC case of cfgpor_1 above tap_1 and inv_1 in a flipped row, and the DC bench (``library:cell:cfgpor_1``, ``library:bench:cfgpor_1``, ``cfgpor:spec:*``).
+     - The locked limits of cfgpor_1 hold supply_current. Not built yet: the DRC case of cfgpor_1 above tap_1 and inv_1 in a flipped row, and the DC bench (``library:cell:cfgpor_1``, ``library:bench:cfgpor_1``, ``cfgpor:spec:*``).
    * - 11
      - inv_1 was planned in two sites (0.96 um), but one contacted finger needs 0.81 um of Activ plus 0.21 um of side clearance, 1.02 um in all.
      - medium
@@ -83,10 +83,50 @@ Findings of the design review
      - The gap between the NMOS and PMOS bands is 0.92 um and holds two stacked gate contacts. Split-gate columns use NMOS up to 0.60 um and PMOS up to 0.88 um, common-gate columns up to 0.68 and 1.10 um. Gate nets leave such a column through poly in the band or through Metal2, because an isolated gate-contact pad cannot reach M1.d.
      - ``wo::template`` refuses a split-gate band that cannot hold two stacked gate contacts, and the tcltest case template-limit-gate-pads tries it. The template study's study_split, one split-gate column in flipped rows, was clean in the kit's DRC deck. cfglatch_1 uses two split-gate columns and cfgmux4_1 uses four, and both pass signoff drc, lvs and abutment. In cfgmux4_1, S0N and S2N leave their columns through poly in the band and S1N and S3N through poly along the top edge, above PMOS of 0.42 um. The area report (the cell area document, written by ``make views``) gives cfglatch_1 at 59.5% of sg13g2_dlhq_1 (13 sites) and cfgmux4_1 at 66.7% of sg13g2_mux4_1 (18 sites), and the goals of signoff/wo.limits.toml pass on both.
 
+Findings of the review of the plan's changes
+--------------------------------------------
+
+This review worked cases through cfgpor_1, the flow of wo_tile once the library has buffers, and the comparison with the kit's cells. None of the parts that its rows need is built yet, and each row names the keys in signoff/pending that keep it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 27 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run in this project
+   * - 14
+     - The five corners of cfgpor_1 paired cold with a high rhigh and hot with a low one. The kit's rhigh corners (1020, 1360 and 1700 ohm/sq) are independent of its MOS corners, and a low resistor raises the release. A cfgpor_1 trimmed to release at 0.98 V at ss, -40 C and res_wcs was estimated to release at 1.02 to 1.05 V on the same die with res_bcs. That is over the 1.0 V limit and close to the 1.08 V supply, at which CLR would never fall.
+     - high
+     - cfgpor_1 is simulated at typ and at all eight pairings of ss and ff, -40 C and 125 C, and res_wcs and res_bcs.
+     - The locked limits of cfgpor_1 hold the nine corners. Not built yet: cfgpor_1, signoff/cfgpor.toml and its DC and ramp benches, whose rows release_dc and release_ramp must hold at all nine corners, and a hand calculation of the release at one corner (``library:cell:cfgpor_1``, ``library:bench:cfgpor_1``, ``cfgpor:spec:*``).
+   * - 15
+     - With timing-driven placement turned back on, ORFS's ``remove_buffers`` deletes every buffer of the structural netlist, among them the CLR and WE buffers and the routing output buffers. Either buf_4 disappears from the block and routed fails, or clock tree synthesis places a buf_4 in the clock tree and routed passes on a changed design in which cfgpor_1 alone drives CLR.
+     - high
+     - The structural buffers are set dont-touch before global placement, and a check of the project's own holds the routed netlist to the structural one.
+     - Not built yet: buf_1 and buf_4, clock tree synthesis in wo_tile, the dont-touch settings and the routed-netlist check in ``make block``, with a tcltest case of a netlist that lacks one buffer (``library:cell:buf_1``, ``library:cell:buf_4``, ``library:block:wo_tile``). wo_tile has no buffer today, and its flow runs with timing-driven placement off (*Test block wo_tile*, section "Steps that did not run").
+   * - 16
+     - OpenROAD's timing repair swaps input pins that the Liberty function makes equivalent. In ``Y = A0&S0 | A1&S1 | A2&S2 | A3&S3`` a data pin and its select are such a pair, so the repair of a failing IN to OUT path could put a routing input on the gate of a transmission gate. signoff routed would still pass, because its LVS reference is the routed netlist, which already holds the swap.
+     - medium
+     - Pin swapping is off (SKIP_PIN_SWAP), the mux instances are dont-touch, and the routed-netlist check compares every instance pin by pin.
+     - Not built yet: SKIP_PIN_SWAP, dont-touch on the mux instances and the routed-netlist check, with a tcltest case of a netlist whose A0 and S0 are exchanged (``library:cell:buf_1``, ``library:cell:buf_4``, ``library:block:wo_tile``). Timing repair does not run in the flow of wo_tile today (SKIP_INCREMENTAL_REPAIR, SKIP_CTS_REPAIR_TIMING and SKIP_LAST_GASP).
+   * - 17
+     - The comparison of the unit that a fabric repeats counted a chain flip-flop per latch for both libraries, so wo looked 7% smaller than the kit. A fabric writes its latches by frames and shares the chain, and in that form the one-hot unit of wo (98.78 um2) is about as large as the kit's encoded one (99.79 um2).
+     - medium
+     - The comparison report gives the unit in both forms, with frame-written latches and with a chain stage per latch. The tiles of the next release are frame-written, and the encoded-select mux, whose unit is 62% of the kit's, will get a design review with them.
+     - Not built yet: the comparison report with the unit in both forms, its generator, and one check of its areas by hand against the LEF areas (``library:report:compare``).
+   * - 18
+     - The tables of sg13g2_buf_4 run to 1200 fF, while wo used the grid of 1 to 300 fF. In a median over the table, an identical buffer would have looked 1.6 times faster, with output slews 2.2 times shorter.
+     - medium
+     - Each wo cell is characterised on the index values of its nearest kit cell's own tables.
+     - Not built yet: characterisation on those index values, with a tcltest case of a kit table on another grid, and the comparison report (``library:cell:buf_4``, ``library:report:compare``). Today ``wo::char`` takes one set of index values per corner for every cell, from four templates of the kit's Liberty, TIMING_DELAY_7x7ds1 among them. The tables of sg13g2_dlhq_1, sg13g2_mux4_1 and sg13g2_dfrbpq_1 use the same index values at typ and slow, so the three central cells are on the grids of their kit cells already.
+
 Second review
 -------------
 
-A second review of the plan found two more cases. Neither has a severity assigned.
+A second review of the plan, which is not part of *Design review of the wo plan*, found two more cases. Neither has a severity assigned.
 
 .. list-table::
    :header-rows: 1
@@ -99,8 +139,8 @@ A second review of the plan found two more cases. Neither has a severity assigne
    * - 1
      - Nothing in the tile keeps WE low at power-up, and CLR does not clear a latch while WE is high. If the driver of the write strobe comes up high, the latches are transparent, CLR has no effect, and random bits can assert two selects of a cfgmux4_1.
      - cfglatch_1 is specified for CLR with WE low, and its ``legal`` statement excludes CLR and WE high together. The tile must hold WE low while CLR is high, for example with a cfgmux2_1 whose select is CLR and whose other input is tie_1 LO, and the driver of the strobe must be reset with the latches, because a gate on CLR alone opens again when CLR falls. The user guide states that the strobe must stay low from the falling edge of CLR until the chain is loaded.
-     - The case holds for cfglatch_1: the stretch row clear_with_strobe_high of the latch_clear bench shows Q staying high through CLR while WE is high, on the extracted netlist at typ and slow. The user guide (wo cell library, section Cells) states the rule, and the ``legal`` statement of cfglatch_1 in signoff/wo.toml excludes CLR and WE together. Not built yet: the logic check under that statement (``wo:logic``) and the tile with its gated WE (``library:block:wo_tile``).
+     - The case holds for cfglatch_1: the stretch row clear_with_strobe_high of the latch_clear bench shows Q staying high through CLR while WE is high, on the extracted netlist at typ and slow. The user guide (wo cell library, section Cells) states the rule, and the ``legal`` statement of cfglatch_1 in signoff/wo.toml excludes CLR and WE together. signoff logic passes on cfglatch_1 under that statement at typ and slow. Not built yet: the tile with its gated WE, which takes WE and CLR as ports until cfgmux2_1 and tie_1 exist (``library:block:wo_tile``, ``library:cell:cfgmux2_1``, ``library:cell:tie_1``).
    * - 2
      - The latches_cleared row of the power-up bench can pass with CLR not connected to the latches at all. A latch started at 1 while the supply is at 0 V cannot keep the 1, and as the supply rises it may settle at 0 through its own imbalance.
      - The bench must bias each latch towards 1 during the ramp. It must also include a control run with the CLR of the latches tied low, which must end with all four Q high.
-     - The case holds for cfglatch_1. In a scratch deck run with ``signoff sim`` on the extracted netlist, four latches started at 1 with ``.ic`` on ``store``, with WE, CLR and D low and the supply ramped from 0 V over 1000 us, all ended with Q low (5.1e-8 V at typ, 5.5e-7 V at slow). The started 1 drains within the first microsecond, and the bit then follows the leakage of D through the closed gate (with D high all four ended high). The latch_ramp bench in signoff/wo.toml feeds 1 nA into every ``store`` until after the ramp, about 25 times the least current that held a control latch high at slow in a sweep of ``ibias``. Its rows ramp_control and ramp_control_d1 (CLR tied low, Q must end high) and ramp_cleared and ramp_cleared_d1 (CLR high until after the ramp, Q must end low) hold at typ and slow, and the latch_ramp_no_bias fault, which removes the current, is caught by ramp_control. Not built yet: the power-up bench with cfgpor_1, which must take the same bias and control run (``library:bench:cfgpor_powerup``).
+     - The case holds for cfglatch_1. In a scratch deck run with ``signoff sim`` on the extracted netlist, four latches started at 1 with ``.ic`` on ``store``, with WE, CLR and D low and the supply ramped from 0 V over 1000 us, all ended with Q low (5.1e-8 V at typ, 5.5e-7 V at slow). The started 1 drains within the first microsecond, and the bit then follows the leakage of D through the closed gate (with D high all four ended high). The latch_ramp bench in signoff/wo.toml feeds 1 nA into every ``store`` until after the ramp, about 25 times the least current that held a control latch high at slow in a sweep of ``ibias``. Its rows ramp_control and ramp_control_d1 (CLR tied low, Q must end high) and ramp_cleared and ramp_cleared_d1 (CLR high until after the ramp, Q must end low) hold at typ and slow, and the latch_ramp_no_bias fault, which removes the current, is caught by ramp_control. The locked limits of cfgpor_1 give the power-up bench the control row control_latches_set, which needs all four Q high. Not built yet: the power-up bench with cfgpor_1, which must take the same bias (``library:bench:cfgpor_powerup``).

@@ -56,7 +56,7 @@ The timing views come from ngspice runs of the netlist that `signoff extract` wr
 
 The index values are read from the kit's Liberty of the same corner and never typed: seven input slews from 18.6 ps to 2.507 ns and seven loads from 1 fF to 300 fF for delay, slew and energy, four slews for setup, hold and pulse width. Delays are taken between the 50% points and slews between 20% and 80%. The input is a straight ramp whose 20 to 80% time is the index value (slew derate 1), as in the kit.
 
-`make char` runs `wo::char` once for each cell and corner, in parallel, and then merges the cell groups into the two Liberty files in build/lib with a header in the form of the kit's (units, thresholds, operating conditions, voltage map and pg_pin groups). Each cell's area comes from the LEF. A combinational output takes its function from the `assign` of cells/NAME/NAME.v, and the latch and flip-flop groups are given in cells/NAME/char.tcl. The cells with no logic (tap_1 and the fill cells) are listed with their area only. You can also run one cell from tclsh or from Magic's prompt:
+`make char` runs `wo::char` once for each cell and corner, in parallel, and then merges the cell groups into the two Liberty files in build/lib with a header in the form of the kit's (units, thresholds, operating conditions, voltage map and pg_pin groups). The merge puts in each cell's area from build/lef/wo.lef, so a cell group holds no area and a deck runs again only when the cell's extracted netlist, its cells/NAME/char.tcl, the characteriser (tcl/wo/char.tcl and scripts/char.tcl) or the kit's Liberty of that corner changes. A recipe change that leaves the netlist as it was rebuilds the GDS, the LEF and the merged Liberty, and runs no deck. A combinational output takes its function from the `assign` of cells/NAME/NAME.v, and the latch and flip-flop groups are given in cells/NAME/char.tcl. The cells with no logic (tap_1 and the fill cells) are listed with their area only. You can also run one cell from tclsh or from Magic's prompt:
 
     lappend auto_path tcl
     package require wo
@@ -72,7 +72,9 @@ The index values are read from the kit's Liberty of the same corner and never ty
 | pulse width | the same bisection on the pulse, from a pulse as wide as its own ramp |
 | internal energy | charge from VDD over the edge's window, less the charge metered into the load on a rise and less the mean leakage, times the supply |
 | leakage | mean supply current over the last 2 us of a 20 us hold after the state is written |
-| capacitance | charge from the pin's source over the swing, in the state where it is largest |
+| capacitance | charge from the pin's source over the swing, in every legal state of the other inputs that cells/NAME/char.tcl lists, and the largest of them for each edge |
+
+Each cells/NAME/char.tcl gives the cell's `legal` statement, the same one as signoff/wo.toml (tests/char.test holds the two equal). `wo::char` refuses a description in which any stimulus starts in or passes through a state that the statement excludes, and it names the entry, the side state and the event. A constraint's moving edge can pass its fixed edge during the search, so both orders are checked. For cfgmux4_1 the capacitance of each data input is taken with every select pair asserted in turn and with none, at every level of the other three inputs (40 states), and that of each select pin from the no-select state at every level of the four inputs (16 states). With A0 low, S0 draws 1.20 fF at typ, against 0.63 fF with A0 high.
 
 Both ends of a setup or hold bracket are simulated first, and the search stops with both results unless the end with the larger margin passes and the other fails. The bracket runs from -0.5 ns to 1.0 ns, each end widened by a quarter of the sum of both ramps. A point passes when the output crosses 50% towards its new level by 1.1 times its nominal delay, measured at the passing end, and ends within 10% of its rail. For the hold of cfglatch_1, whose output must not move, a point passes while Q stays within 10% of its rail from the first of the two edges on. A pulse can be no narrower than its own ramp, so the pulse-width search starts at 1.02 times the ramp, and where that pulse already works the table gives that width, much as the kit's tables give the ramp. Each deck's transients are counted before it runs and must stay under 1,300 (`wo::char::ceiling`), which tests/char.test checks for every cell.
 
@@ -110,9 +112,9 @@ On a fresh machine you need two commands:
     make
     make test
 
-`make` builds every cell into build/. It runs one Magic batch job per cell, which writes build/gds/NAME.gds and build/mag/NAME.mag, and then writes the views build/lef/wo.lef (the `dense7` SITE and every cell) and build/cdl/wo.cdl. `make extract` runs `signoff extract` for the netlists in build/extracted, and `make char` characterises them into build/lib. The last views are the Verilog models build/verilog/wo.v and the area report build/doc/area.md, which compares every cell with its nearest kit cell in the kit's LEF. Each job keeps its log in its own run folder (build/cells/NAME/magic.log, build/views/magic.log and build/char/NAME/CORNER/ngspice.log), and the last lines of a Magic log are printed when a job fails. `make char` runs as many ngspice sessions at a time as the machine has cores, or `JOBS` if you set it.
+`make` builds every cell into build/. It runs one Magic batch job per cell, which writes build/gds/NAME.gds and build/mag/NAME.mag, and then runs `wo::views` over every cell, which writes build/lef/NAME.lef and build/cdl/NAME.cdl for each cell and the library views build/lef/wo.lef (the `dense7` SITE and every cell) and build/cdl/wo.cdl. `make extract` runs `signoff extract` for the netlists in build/extracted, and `make char` characterises them into build/lib. The last views are the Verilog models build/verilog/wo.v and the area report build/doc/area.md, which compares every cell with its nearest kit cell in the kit's LEF. Each job keeps its log in its own run folder (build/cells/NAME/magic.log, build/views/magic.log and build/char/NAME/CORNER/ngspice.log), and the last lines of a Magic log are printed when a job fails. `make char` runs as many ngspice sessions at a time as the machine has cores, or `JOBS` if you set it.
 
-`make test` runs the tcltest suite (tests/all.tcl), the build, `make block` and then `signoff run signoff/wo.toml`, which checks drc, abutment, lvs, pex, lef and original on the built cells, simulates the benches in benches/ on the extracted cells at the typ and slow corners, judges the Liberty and Verilog views against fresh ngspice runs (logic, liberty and arcs), and checks the routed block (routed). signoff writes its report to build/signoff/wo/report.json. A whole run takes minutes.
+`make test` runs the tcltest suite (tests/all.tcl), whose tests/magic.test drives `wo` in Magic batch sessions on copies of the project under build/tests/magic, then the build, `make block` and then `signoff run signoff/wo.toml`, which checks drc, abutment, lvs, pex, lef and original on the built cells, simulates the benches in benches/ on the extracted cells at the typ and slow corners, judges the Liberty and Verilog views against fresh ngspice runs (logic, liberty and arcs), and checks the routed block (routed). signoff writes its report to build/signoff/wo/report.json. A whole run takes minutes.
 
 `make` and `make test` write only under build/. The committed views are changed by exactly one target:
 
@@ -128,7 +130,7 @@ Start Magic from the repository root with the kit's rc file:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-Note that this kit names its rc file ihp-sg13g2.magicrc. At Magic's Tcl prompt, load the package and build a cell:
+Note that this kit names its rc file ihp-sg13g2.magicrc. Magic starts with its technology `minimum` when it cannot find the rc file, and the package then refuses to load and names the rc file to use. At Magic's Tcl prompt, load the package and build a cell:
 
     lappend auto_path tcl
     package require wo
@@ -136,14 +138,14 @@ Note that this kit names its rc file ihp-sg13g2.magicrc. At Magic's Tcl prompt, 
 
 `wo::cell` runs cells/cfglatch_1/layout.tcl in a fresh cell and writes build/mag/cfglatch_1.mag and build/gds/cfglatch_1.gds under the repository root. It takes the ports from the cell's CDL, in the order of the `.SUBCKT` line and with the directions of the `*.PININFO` line. VDD and VSS are labelled on the rails, and every other port must be drawn by the recipe with `wo::pin`.
 
-A recipe starts with `wo::template dense7 -sites N`, which draws the frame, and then places devices and metal. Lengths are in um on the 5 nm grid.
+A recipe starts with `wo::template dense7 -sites N`, which prints the site, rails, tracks, well and implant edges and device bands of the template and draws the frame, and then places devices and metal. Lengths are in um on the 5 nm grid. A device must lie in its band of the template (NMOS from 0.27 to 0.95 um, PMOS from 1.57 to 2.67 um, a substrate tie below the NWell edge and an NWell tie above it) and keep the template's side clearance of 0.105 um from both sides of the frame. `wo::device` refuses one that does not, before it draws anything. A recipe that fails leaves no view and no scratch cell behind.
 
 | Command | What it does |
 |---|---|
-| `wo::template NAME ?-sites N? ?-psd yes\|no?` | loads templates/NAME.tcl and checks it against the kit's rules, and with `-sites` draws the rails, NWell and pSD of a frame N sites wide |
+| `wo::template NAME ?-sites N? ?-psd yes\|no?` | loads templates/NAME.tcl, checks it against the kit's rules and prints its values, and with `-sites` (at least 1) draws the rails, NWell and pSD of a frame N sites wide |
 | `wo::device KIND -w W ?-l L? ?-ng N? ?-m M? ?-x X? ?-y Y? ?-sd D? ?-pitch P?` | draws one device (`nmos` and `pmos` through the kit generator, `nstack` and `pstack` as series stacks with uncontacted diffusion, `ptap` and `ntap`, which need `-l` and `-y`) and returns its gate, poly, source-drain and Activ boxes as a dict. `-x` is the centre of the first gate, `-sd` the distance from a gate centre to its contacts and `-pitch` the gate pitch of a stack |
 | `wo::cell NAME` | runs cells/NAME/layout.tcl, labels the ports, sets the LEF class, site and symmetry, and writes the .mag and GDS into build/ |
-| `wo::views ?NAME ...?` | writes build/lef/wo.lef and build/cdl/wo.cdl from the built cells, by default every cell with a recipe |
+| `wo::views ?NAME ...?` | writes the LEF and CDL of each named cell, or with no name of every cell with a recipe and the library views (section Views of one cell) |
 | `wo::char NAME ?-corner typ\|slow?` | characterises the extracted cell at one corner into build/lib/CORNER/NAME.lib (section Characterisation) |
 | `wo::rect LAYER X1 Y1 X2 Y2` | paints one rectangle on the grid and returns its box |
 | `wo::poly_contact X Y ?h\|v?` | draws a poly contact with its poly pad and Metal1, whose end caps run horizontally or vertically |
@@ -153,6 +155,15 @@ A recipe starts with `wo::template dense7 -sites N`, which draws the frame, and 
 | `wo::gate X Y1 Y2 ?L?` | draws gate poly of length L (0.13 um by default) centred on X, for a gate that crosses the band or runs on to a contact |
 | `wo::pin PORT BOX ?LAYER?` | paints the pin shape of a port (Metal1 by default) for `wo::cell` to label |
 | `wo::class CLASS` | sets the LEF class of the cell (`CORE`, `{CORE WELLTAP}` or `{CORE SPACER}`) |
+
+### Views of one cell
+
+`wo::views NAME ...` writes the views of each named cell from that cell alone: build/lef/NAME.lef, a LEF file with the cell's MACRO, and build/cdl/NAME.cdl, a copy of cells/NAME/NAME.cdl. It leaves build/lef/wo.lef and build/cdl/wo.cdl as they are, because only `wo::views` with no name (the run that `make` makes) writes the library views. Every name is checked first, and a name without a recipe or without its build/mag/NAME.mag stops the command before it writes anything. In a session where `wo::cell` built the cell, the views are written from the cell in memory, which is what `wo::cell` saved:
+
+    wo::cell cfgmux4_1
+    wo::views cfgmux4_1
+
+The Verilog model and the datasheet of a cell are not written by `wo::views` yet. The Verilog models come from `make views`, and the datasheets are not written yet (`library:views:datasheets`).
 
 ## Files
 
@@ -187,7 +198,7 @@ Everything that is not built or not met yet is listed in signoff/pending, one ro
 | cfgsff_1 | 15 sites, 7.20 x 2.94 um, 21.168 um2, 43.2% of sg13g2_dfrbpq_1 (no target) | the same |
 | late clock that a cfgsff_1 chain tolerates | 185 ps at typ, 305 ps at slow | `signoff run signoff/wo.toml`, figure sff_chain.skew_ps |
 | tap pitch | 84 sites clean, 85 sites LU.a | `make study` |
-| transients per deck | cfglatch_1 1,004, cfgmux4_1 608, cfgsff_1 754, the same at typ and slow (ceiling 1,300) | `make char` |
+| transients per deck | cfglatch_1 1,011, cfgmux4_1 880, cfgsff_1 756, the same at typ and slow (ceiling 1,300) | `make char` |
 | wo_tile, routed | 219 instances, core 39.84 x 38.22 um at 54% utilisation, DRC clean and LVS matched; chain hold slack 0.202 ns at typ and 0.309 ns at slow with no hold buffer | `make block` and `signoff run`, doc/block.md |
 
 The main delay of each central cell at typ is given below next to the same arc of its nearest kit cell, at the kit's second slew (96.6 ps) and a 10 fF load, interpolated in each table. The table is the output of `tclsh scripts/delays.tcl lib/wo_typ_1p20V_25C.lib` with the kit's typ Liberty, for the Liberty that `make char` wrote on 2026-12-19 and that is committed in lib/.
