@@ -73,7 +73,7 @@ proc wo::char::grid {path} {
     if {![file isfile $path]} {
         wo::fail "no kit Liberty $path"
     }
-    set text [wo::char::read_file $path]
+    set text [wo::read_file $path]
 
     set result [dict create]
     dict for {kind template} $templates {
@@ -119,7 +119,7 @@ proc wo::char::function {path pin} {
     if {![file isfile $path]} {
         wo::fail "no functional model $path"
     }
-    set text [wo::char::read_file $path]
+    set text [wo::read_file $path]
     if {![regexp "\\massign\\s+$pin\\s*=\\s*(\[^;\]+);" $text -> expression]} {
         wo::fail "$path has no assign of $pin"
     }
@@ -145,7 +145,7 @@ proc wo::char::spec {name {root ""}} {
     foreach command {drive legal storage output delay constraint capacitance power leakage} {
         interp alias $interpreter $command {} wo::char::spec::$command
     }
-    set script [wo::char::read_file $path]
+    set script [wo::read_file $path]
     set failed [catch {interp eval $interpreter $script} problem]
     interp delete $interpreter
     if {$failed} {
@@ -449,7 +449,7 @@ proc wo::char::ports {path name} {
     if {![file isfile $path]} {
         wo::fail "no extracted netlist $path; run make extract first"
     }
-    set text [wo::char::read_file $path]
+    set text [wo::read_file $path]
     if {![regexp -nocase -line "^\\.subckt\\s+$name\\s+(.*)\$" $text -> ports]} {
         wo::fail "$path holds no subcircuit $name"
     }
@@ -1110,23 +1110,7 @@ proc wo::char::spice_init {folder} {
     foreach path $models {
         lappend lines "osdi $path"
     }
-    wo::char::write_file [file join $folder .spiceinit] "[join $lines \n]\n"
-}
-
-proc wo::char::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc wo::char::read_file {path} {
-    if {![file isfile $path]} {
-        wo::fail "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    wo::write_file [file join $folder .spiceinit] "[join $lines \n]\n"
 }
 
 # Points that each tag must report once, as a dict of tag -> list of keys
@@ -1848,7 +1832,7 @@ proc wo::char {name args} {
     file delete -force $folder [file join $library $name.lib]
     file mkdir $folder
     wo::char::spice_init $folder
-    wo::char::write_file [file join $folder $name.sp] $text
+    wo::write_file [file join $folder $name.sp] $text
     set output [wo::char::simulate $folder $name.sp $tags "$name $corner"]
     set results [wo::char::results $output $tags $grid]
     set ran [dict get $results transients]
@@ -1859,8 +1843,8 @@ proc wo::char {name args} {
 
     set group [wo::char::cell_group $cell $tags $results $grid]
     file mkdir $library
-    wo::char::write_file [file join $library $name.lib] "$group\n"
-    wo::char::write_file [file join $folder transients] "$ran\n"
+    wo::write_file [file join $library $name.lib] "$group\n"
+    wo::write_file [file join $folder transients] "$ran\n"
     return $ran
 }
 
@@ -1879,7 +1863,7 @@ proc wo::char::library {corner cells physical out {lef ""}} {
         if {![file isfile $path]} {
             wo::fail "cell $name is not characterised at $corner ($path is missing)"
         }
-        set group [string trimright [wo::char::read_file $path]]
+        set group [string trimright [wo::read_file $path]]
         set opening "  cell ($name) \{\n"
         if {[string first $opening $group] != 0 || [string match "*\n    area :*" $group]} {
             wo::fail "$path is not a cell group of $name without its area"
@@ -1888,6 +1872,6 @@ proc wo::char::library {corner cells physical out {lef ""}} {
         lappend parts [string replace $group 0 [string length $opening]-1 $opening$area]
     }
     file mkdir [file dirname $out]
-    wo::char::write_file $out "[join $parts \n]\n\}\n"
+    wo::write_file $out "[join $parts \n]\n\}\n"
     wo::say "wrote $out"
 }

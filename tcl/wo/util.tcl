@@ -24,6 +24,23 @@ proc wo::need_magic {what} {
     }
 }
 
+# Whole text of a file, failing on a missing one
+proc wo::read_file {path} {
+    if {![file isfile $path]} {
+        wo::fail "no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc wo::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Value of a dict key, or a default
 proc wo::lookup {values key {default {}}} {
     if {[dict exists $values $key]} {
