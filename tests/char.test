@@ -359,6 +359,59 @@ foreach name {cfglatch_1 cfgmux4_1 cfgsff_1} {
     } -result {}
 }
 
+# Side states of each capacitance entry: the levels of the other inputs
+# while the pin makes its last two edges, against every assignment of them
+# in which both edges stay legal
+proc side_coverage {cell inputs} {
+    set legal [dict get $cell legal]
+    set missing {}
+    foreach entry [dict get $cell capacitances] {
+        set seen {}
+        foreach variant [dict get $entry variants] {
+            lassign $variant start events
+            set first [dict create {*}[lindex $events end-1]]
+            set second [dict create {*}[lindex $events end]]
+            set moved [dict keys $second]
+            lappend seen [dict remove [lindex [wo::char::states $inputs $start $events] end] {*}$moved]
+        }
+        set others [lmap input $inputs {expr {$input in $moved ? [continue] : $input}}]
+        for {set code 0} {$code < (1 << [llength $others])} {incr code} {
+            set state [dict create]
+            set bit 0
+            foreach input $others {
+                dict set state $input [expr {($code >> $bit) & 1}]
+                incr bit
+            }
+            if {$legal ne "" && !([wo::char::legal_at $legal [dict merge $state $first]]
+                    && [wo::char::legal_at $legal [dict merge $state $second]])} {
+                continue
+            }
+            if {$state ni $seen} {
+                lappend missing "[dict get $entry pin] at [join [lmap {input level} $state {string cat $input = $level}]]"
+            }
+        }
+    }
+    return $missing
+}
+
+test char-sides-pair {a select taken with its data input low only misses the high level} -body {
+    side_coverage [wo::char::spec pair_partial $char] {A S SN}
+} -result {{S at A=1}}
+
+test char-sides-pair-full {a select taken at both levels of its data input misses nothing} -body {
+    side_coverage [wo::char::spec pair $char] {A S SN}
+} -result {}
+
+foreach name {cfglatch_1 cfgmux4_1 cfgsff_1} {
+    test char-sides-$name "each capacitance of $name is taken at every legal level of the other inputs" -body {
+        set inputs [lmap item [wo::cell::ports $name] {
+            lassign $item port direction
+            expr {$direction eq "I" ? $port : [continue]}
+        }]
+        side_coverage [wo::char::spec $name] $inputs
+    } -result {}
+}
+
 # The statement that the characteriser keeps to is the one signoff judges by
 test char-legal-as-signoff {each cell's legal statement is the one in signoff/wo.toml} -body {
     set text [read_text [file join $wo::root signoff wo.toml]]

@@ -74,7 +74,7 @@ The index values are read from the kit's Liberty of the same corner and never ty
 | leakage | mean supply current over the last 2 us of a 20 us hold after the state is written |
 | capacitance | charge from the pin's source over the swing, in every legal state of the other inputs that cells/NAME/char.tcl lists, and the largest of them for each edge |
 
-Each cells/NAME/char.tcl gives the cell's `legal` statement, the same one as signoff/wo.toml (tests/char.test holds the two equal). `wo::char` refuses a description in which any stimulus starts in or passes through a state that the statement excludes, and it names the entry, the side state and the event. A constraint's moving edge can pass its fixed edge during the search, so both orders are checked. For cfgmux4_1 the capacitance of each data input is taken with every select pair asserted in turn and with none, at every level of the other three inputs (40 states), and that of each select pin from the no-select state at every level of the four inputs (16 states). With A0 low, S0 draws 1.20 fF at typ, against 0.63 fF with A0 high.
+Each cells/NAME/char.tcl gives the cell's `legal` statement, the same one as signoff/wo.toml (tests/char.test holds the two equal). `wo::char` refuses a description in which any stimulus starts in or passes through a state that the statement excludes, and it names the entry, the side state and the event. A constraint's moving edge can pass its fixed edge during the search, so both orders are checked. For cfgmux4_1 the capacitance of each data input is taken with every select pair asserted in turn and with none, at every level of the other three inputs (40 states), and that of each select pin from the no-select state at every level of the four inputs (16 states). In the typ Liberty that `make char` wrote on 2026-12-20, S0 has 1.201 fF, drawn with A0 low, where the earlier Liberty gave the 0.630 fF drawn with A0 high. The deck tests/cases/capacitance/cfgmux4_1_select.sp, written apart from `wo::char` and run with `sh tests/cases/capacitance/run.sh` after `make extract`, gives 1.2005 fF for S0 with A0 low and 0.629 fF with A0 high.
 
 Both ends of a setup or hold bracket are simulated first, and the search stops with both results unless the end with the larger margin passes and the other fails. The bracket runs from -0.5 ns to 1.0 ns, each end widened by a quarter of the sum of both ramps. A point passes when the output crosses 50% towards its new level by 1.1 times its nominal delay, measured at the passing end, and ends within 10% of its rail. For the hold of cfglatch_1, whose output must not move, a point passes while Q stays within 10% of its rail from the first of the two edges on. A pulse can be no narrower than its own ramp, so the pulse-width search starts at 1.02 times the ramp, and where that pulse already works the table gives that width, much as the kit's tables give the ramp. Each deck's transients are counted before it runs and must stay under 1,300 (`wo::char::ceiling`), which tests/char.test checks for every cell.
 
