@@ -49,10 +49,9 @@ build/extracted/done: $(CELLS:%=build/gds/%.gds) $(wildcard cells/*/*.cdl)
 	@touch $@
 
 # Characterisation: one ngspice session per cell and corner, run in parallel.
-# The cells are judged in a second make, after extraction, so that it reads
-# the times of the netlists that extraction left. A deck runs again only when
-# its cell's netlist or description, the characteriser or the kit's index
-# values change, and the merge takes each cell's area from the LEF.
+# The decks run in a second make, which reads the netlist times that
+# extraction left, and the LEF is read only by the merge, so a layout change
+# that leaves a netlist alone runs no deck.
 char: extract views-lef
 	@$(MAKE) --no-print-directory -j$(JOBS) char-cells
 

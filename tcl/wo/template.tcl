@@ -178,7 +178,6 @@ proc wo::template::get {key} {
 proc wo::template::describe {name values} {
     dict with values {}
     set tracks [expr {round($row_height / $m1_pitch)}]
-    set half [expr {$rail_width / 2.0}]
     wo::say "template $name from templates/$name.tcl"
     wo::say "  SITE $name [format %.2f $site_width] x [format %.2f $row_height] um, taps at most $tap_sites sites apart"
     wo::say "  rails VSS at y = 0 and VDD at y = $row_height, Metal1 $rail_width um wide"
