@@ -201,7 +201,7 @@ Everything that is not built or not met yet is listed in signoff/pending, one ro
 | transients per deck | cfglatch_1 1,011, cfgmux4_1 880, cfgsff_1 756, the same at typ and slow (ceiling 1,300) | `make char` |
 | wo_tile, routed | 219 instances, core 39.84 x 38.22 um at 54% utilisation, DRC clean and LVS matched; chain hold slack 0.202 ns at typ and 0.309 ns at slow with no hold buffer | `make block` and `signoff run`, doc/block.md |
 
-The main delay of each central cell at typ is given below next to the same arc of its nearest kit cell, at the kit's second slew (96.6 ps) and a 10 fF load, interpolated in each table. The table is the output of `tclsh scripts/delays.tcl lib/wo_typ_1p20V_25C.lib` with the kit's typ Liberty, for the Liberty that `make char` wrote on 2026-12-19 and that is committed in lib/.
+The main delay of each central cell at typ is given below next to the same arc of its nearest kit cell, at the kit's second slew (96.6 ps) and a 10 fF load, interpolated in each table. The table is the output of `tclsh scripts/delays.tcl lib/wo_typ_1p20V_25C.lib` with the kit's typ Liberty, for the Liberty that `make char` wrote on 2026-12-20 and that is committed in lib/. Its delay tables are the same as those of the run of 2026-12-19.
 
 | Cell | Arc | Kit cell | Edge | wo (ps) | Kit (ps) | wo/kit |
 |---|---|---|---|---|---|---|
