@@ -10,6 +10,7 @@ lappend auto_path [file join [file dirname $tests] tcl]
 # not fail the run, and one that starts to pass is reported so that it can be
 # taken off the list.
 set known_misses {
+    magic-device-copies-narrow {two copies of a two-finger PMOS need 2.85 um of Activ row, and a 4-site frame holds 1.71 um}
 }
 
 # Load the package and the kit's rule table

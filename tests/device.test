@@ -77,6 +77,16 @@ test device-m-zero {-m 0 is refused} -setup $enter -cleanup $leave -body {
     wo::device pmos -w 0.5 -m 0
 } -returnCodes error -match glob -result "wo: *-m must be a whole number of at least 1, not '0'*"
 
+test device-m-zero-nmos {-m 0 is refused for an NMOS} -setup $enter -cleanup $leave -body {
+    wo::device nmos -w 0.5 -m 0
+} -returnCodes error -result "wo: wo::device nmos -m must be a whole number of at least 1, not '0'"
+
+foreach kind {nmos pmos} {
+    test device-m-fraction-$kind "-m 1.5 is refused for $kind" -setup $enter -cleanup $leave -body {
+        wo::device $kind -w 0.5 -m 1.5
+    } -returnCodes error -result "wo: wo::device $kind -m must be a whole number of at least 1, not '1.5'"
+}
+
 foreach kind {nstack pstack ptap ntap} {
     test device-m-$kind "-m 2 is refused for $kind" -setup $enter -cleanup $leave -body {
         wo::device $kind -w 0.5 -l 0.3 -m 2

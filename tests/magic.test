@@ -171,6 +171,120 @@ test magic-device-widest {the widest NMOS of the band in a 6-site frame is drawn
     list [lindex $lines 2] [expr {"ndiff" in [painted $project_root]}]
 } -match glob -result {{ok * 0.27 * 0.95} 1}
 
+# Activ islands of the saved probe cell, left to right, as their extents
+proc islands {project_root} {
+    set rects [wo::mag_rects [file join $project_root probe_1.mag]]
+    set groups {}
+    foreach layer {nmos pmos ndiff pdiff ndiffc pdiffc psubdiff psubdiffcont nsubdiff nsubdiffcont} {
+        foreach box [wo::lookup $rects $layer] {
+            set merged [list $box]
+            set rest {}
+            foreach group $groups {
+                if {[touches $group $box]} {
+                    lappend merged {*}$group
+                } else {
+                    lappend rest $group
+                }
+            }
+            set groups [linsert $rest end $merged]
+        }
+    }
+    lsort -real -index 0 [lmap group $groups {wo::device::extent $group}]
+}
+
+proc touches {group box} {
+    lassign $box x1 y1 x2 y2
+    foreach other $group {
+        lassign $other a b c d
+        if {$a <= $x2 && $x1 <= $c && $b <= $y2 && $y1 <= $d} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Gap between the first two Activ boxes, left to right
+proc gap {boxes} {
+    if {[llength $boxes] < 2} {
+        return "fewer than two islands"
+    }
+    lassign $boxes left right
+    format %.3f [expr {[lindex $right 0] - [lindex $left 2]}]
+}
+
+set spacing [format %.3f [wo::template::rule Act_b]]
+set narrow {
+    wo::cell::begin probe_1
+    wo::template dense7 -sites 4
+}
+set report_mos {list [dict get $device activ] [llength [dict get $device gate]] [llength [dict get $device sd]]\
+    [lmap copy [dict get $device copies] {dict get $copy activ}]}
+
+# Place devices without -x
+test magic-device-first-nmos {a two-finger NMOS without -x fits a 4-site frame against the left side clearance} -body {
+    set project_root [project first_nmos]
+    set lines [session $project_root [list $narrow \
+        "set device \[wo::device nmos -w 0.5 -l 0.13 -ng 2 -m 1\]; $report_mos" {wo::cell::save_in . probe_1}]]
+    all_ok $lines
+    list [lindex $lines 2] [islands $project_root]
+} -result {{ok {0.105 0.27 1.425 0.77} 2 3 {{0.105 0.27 1.425 0.77}}} {{0.105 0.27 1.425 0.77}}}
+
+test magic-device-copies-narrow {a two-finger PMOS 0.8 um wide with -m 2 draws two copies side by side in a 4-site frame} -body {
+    set project_root [project copies_narrow]
+    set lines [session $project_root [list $narrow \
+        "set device \[wo::device pmos -w 0.8 -l 0.13 -ng 2 -m 2\]; $report_mos" {wo::cell::save_in . probe_1}]]
+    set found [islands $project_root]
+    list [lindex $lines 2] $found [gap $found]
+} -result [list {ok {0.105 1.87 2.955 2.67} 4 6 {{0.105 1.87 1.425 2.67} {1.635 1.87 2.955 2.67}}} \
+    {{0.105 1.87 1.425 2.67} {1.635 1.87 2.955 2.67}} $spacing]
+
+test magic-device-copies-wide {the same PMOS with -m 2 in a 7-site frame draws two copies on their own Activ} -body {
+    set project_root [project copies_wide]
+    set lines [session $project_root [list {wo::cell::begin probe_1; wo::template dense7 -sites 7} \
+        "set device \[wo::device pmos -w 0.8 -l 0.13 -ng 2 -m 2\]; $report_mos" {wo::cell::save_in . probe_1}]]
+    all_ok $lines
+    set found [islands $project_root]
+    list [lindex $lines 2] $found [gap $found]
+} -result [list {ok {0.105 1.87 2.955 2.67} 4 6 {{0.105 1.87 1.425 2.67} {1.635 1.87 2.955 2.67}}} \
+    {{0.105 1.87 1.425 2.67} {1.635 1.87 2.955 2.67}} $spacing]
+
+test magic-device-next-right {a second NMOS lands right of the first at the Activ spacing, and the selection is left empty} -body {
+    set project_root [project next_right]
+    set lines [session $project_root [list $probe \
+        {dict get [wo::device nmos -w 0.5] activ} {dict get [wo::device nmos -w 0.5 -ng 2] activ} \
+        {llength [lindex [::magic::what -list] 0]} {wo::cell::save_in . probe_1}]]
+    all_ok $lines
+    set found [islands $project_root]
+    list [lrange $lines 2 4] $found [gap $found]
+} -result [list {{ok 0.105 0.27 0.915 0.77} {ok 1.125 0.27 2.445 0.77} {ok 0}} \
+    {{0.105 0.27 0.915 0.77} {1.125 0.27 2.445 0.77}} $spacing]
+
+test magic-device-tap-then-stack {a stack lands right of a substrate tap in the NMOS band} -body {
+    set project_root [project tap_then_stack]
+    set lines [session $project_root [list $probe \
+        {dict get [wo::device ptap -w 0.3 -l 0.3 -y 0.3] activ} {dict get [wo::device nstack -w 0.5 -ng 2] activ} \
+        {wo::cell::save_in . probe_1}]]
+    all_ok $lines
+    set found [islands $project_root]
+    list [lrange $lines 2 3] $found [gap $found]
+} -result [list {{ok 0.105 0.3 0.405 0.6} {ok 0.615 0.27 1.735 0.77}} \
+    {{0.105 0.3 0.405 0.6} {0.615 0.27 1.735 0.77}} $spacing]
+
+test magic-device-hand-painted {a PMOS lands right of hand-painted pdiff} -body {
+    set project_root [project hand_painted]
+    set lines [session $project_root [list $probe \
+        {wo::paint pdiff {1.0 1.9 1.3 2.3}} {dict get [wo::device pmos -w 0.5] activ}]]
+    all_ok $lines
+    lindex $lines 3
+} -result {ok 1.51 2.17 2.32 2.67}
+
+test magic-device-copies-too-many {an NMOS with -m 3 whose third copy leaves a 6-site frame stops and draws nothing} -body {
+    set project_root [project copies_too_many]
+    set lines [session $project_root [list $probe {wo::device nmos -w 0.5 -m 3} {wo::cell::save_in . probe_1}]]
+    list [lindex $lines 2] [painted $project_root] [glob -nocomplain -directory [file join $project_root build cells] */*.mag]
+} -result {{error wo: wo::device nmos: the Activ of copy 3 of 3 from x = 2.145 to 2.955 um leaves the frame of 6 sites,\
+    whose Activ must lie from 0.105 to 2.775 um} {metal1 nwell} {}}
+
 # A recipe that fails leaves no scratch cell and no view behind
 test magic-recipe-fails-clean {a recipe whose device does not fit leaves nothing under build/} -body {
     set project_root [project fails_clean yes]

@@ -13,7 +13,7 @@ proc wo::device::arguments {kind words} {
         wo::fail "unknown device '$kind' (known: [join $kinds {, }])"
     }
     set length [expr {$kind in {ptap ntap} ? "" : 0.13}]
-    set opts [wo::options "wo::device $kind" [dict create w "" l $length ng 1 m 1 x 0 y "" sd "" pitch ""] $words]
+    set opts [wo::options "wo::device $kind" [dict create w "" l $length ng 1 m 1 x "" y "" sd "" pitch ""] $words]
     foreach key {w l} {
         if {[dict get $opts $key] eq ""} {
             wo::fail "wo::device $kind needs -$key"
@@ -24,9 +24,10 @@ proc wo::device::arguments {kind words} {
     dict set opts l [wo::on_grid "wo::device $kind -l" [dict get $opts l] [expr {$kind in {ptap ntap} ? 0.3 : 0.13}]]
     wo::whole "wo::device $kind -ng" [dict get $opts ng] 1
     wo::whole "wo::device $kind -m" [dict get $opts m] 1
-    dict set opts x [wo::on_grid "wo::device $kind -x" [dict get $opts x]]
-    if {[dict get $opts y] ne ""} {
-        dict set opts y [wo::on_grid "wo::device $kind -y" [dict get $opts y]]
+    foreach key {x y} {
+        if {[dict get $opts $key] ne ""} {
+            dict set opts $key [wo::on_grid "wo::device $kind -$key" [dict get $opts $key]]
+        }
     }
     dict set opts sd [wo::device::spacing $kind [dict get $opts sd] [dict get $opts l]]
     dict set opts pitch [wo::device::pitches $kind [dict get $opts pitch] [dict get $opts l] [dict get $opts ng]]
@@ -103,7 +104,7 @@ proc wo::device::band {kind} {
 
 # Refuse Activ that leaves the device's band of the template, or comes
 # closer to a side of the frame than the template's side clearance
-proc wo::device::fit {kind activ} {
+proc wo::device::fit {kind activ {what "its Activ"}} {
     if {$wo::cell::frame eq ""} {
         wo::fail "wo::device $kind draws in a cell frame; start with wo::template NAME -sites N"
     }
@@ -111,20 +112,47 @@ proc wo::device::fit {kind activ} {
     lassign [wo::device::band $kind] low high band
     set eps 1e-6
     if {$y1 < $low - $eps || $y2 > $high + $eps} {
-        wo::fail "wo::device $kind: its Activ from y = $y1 to $y2 um leaves the $band, from $low to $high um"
+        wo::fail "wo::device $kind: $what from y = $y1 to $y2 um leaves the $band, from $low to $high um"
     }
     set clearance [wo::template::get side_clearance]
     set width [dict get $wo::cell::frame width]
     set left $clearance
     set right [wo::snap [expr {$width - $clearance}]]
     if {$x1 < $left - $eps || $x2 > $right + $eps} {
-        wo::fail "wo::device $kind: its Activ from x = $x1 to $x2 um leaves the frame of\
+        wo::fail "wo::device $kind: $what from x = $x1 to $x2 um leaves the frame of\
             [dict get $wo::cell::frame sites] sites, whose Activ must lie from $left to $right um"
     }
     return $activ
 }
 
-# Draw one device; returns a dict of um boxes (gate, poly, sd, activ)
+# First free left edge for Activ in the band of a kind: the side clearance in
+# an empty band, else the Activ spacing right of the rightmost Activ in it
+proc wo::device::free_left {kind} {
+    lassign [wo::device::band $kind] low high
+    set width [dict get $wo::cell::frame width]
+    set left [wo::template::get side_clearance]
+
+    # ask Magic for every diffusion, tap and transistor across the band
+    ::magic::box values 0um ${low}um ${width}um ${high}um
+    try {
+        ::magic::select area allactive
+        set layers [lindex [::magic::what -list] 0]
+        set bbox [::magic::select bbox]
+    } finally {
+        ::magic::select clear
+    }
+
+    # Read emptiness from the selected layers, because Magic 8.3 answers
+    # select bbox with a one-unit box at the origin when nothing is selected.
+    if {[llength $layers]} {
+        set right [lindex $bbox 2]
+        set left [expr {max($left, $right + [wo::template::rule Act_b])}]
+    }
+    return [wo::snap $left]
+}
+
+# Draw one device; returns a dict of um boxes (gate, poly, sd, activ, and
+# copies for nmos and pmos)
 proc wo::device {kind args} {
     set opts [wo::device::arguments $kind $args]
     wo::need_magic "wo::device $kind draws"
@@ -134,23 +162,34 @@ proc wo::device {kind args} {
     # Check the height before a generator draws a device that can't fit
     set top [wo::snap [expr {$y + ($kind in {ptap ntap} ? $l : $w)}]]
     wo::device::fit $kind [list [wo::template::get side_clearance] $y [wo::template::get side_clearance] $top]
-    wo::say "device $kind w=$w l=$l ng=$ng m=$m at x=$x y=$y"
+
+    # place at the first free x unless -x is given
+    set edge ""
+    if {$x eq ""} {
+        set edge [wo::device::free_left $kind]
+        wo::say "device $kind w=$w l=$l ng=$ng m=$m with its Activ from x=$edge y=$y"
+    } else {
+        wo::say "device $kind w=$w l=$l ng=$ng m=$m at x=$x y=$y"
+    }
     switch -- $kind {
-        nmos - pmos { return [wo::device::mos $kind $w $l $ng $m $x $y $sd] }
-        nstack - pstack { return [wo::device::stack $kind $w $l $x $y $sd $pitch] }
-        ptap - ntap { return [wo::device::tap $kind $w $l $x $y] }
+        nmos - pmos { return [wo::device::mos $kind $w $l $ng $m $x $edge $y $sd] }
+        nstack - pstack { return [wo::device::stack $kind $w $l $x $edge $y $sd $pitch] }
+        ptap - ntap { return [wo::device::tap $kind $w $l [expr {$x eq "" ? $edge : $x}] $y] }
     }
 }
 
-# MOS through the kit generator, drawn in a scratch cell and flattened in place
-proc wo::device::mos {kind w l ng m x y sd} {
+# MOS through the kit generator, drawn once in a scratch cell and placed as
+# m copies side by side, each flattened in place on its own Activ
+proc wo::device::mos {kind w l ng m x edge y sd} {
     variable count
     set target [::magic::cellname list self]
     set name wo_scratch_[incr count]
     set folder [wo::cell::scratch_folder]
     set generator [expr {$kind eq "nmos" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+
+    # The generator stacks its own copies up the row, so it always draws one.
     set parameters [dict merge [${generator}_defaults] [dict create \
-        w $w l $l nf $ng m $m guard 0 topc 0 botc 0 \
+        w $w l $l nf $ng m 1 guard 0 topc 0 botc 0 \
         viasrc 0 viadrn 0 viagate 0 doports 0 \
         gate_to_diffcont [wo::snap [expr {$sd - $l / 2.0}]]]]
 
@@ -179,34 +218,59 @@ proc wo::device::mos {kind w l ng m x y sd} {
     set diff_layer [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
     set contact_layer [expr {$kind eq "nmos" ? "ndiffc" : "pdiffc"}]
     set gates [lsort -real -index 0 [dict get $rects $gate_layer]]
+    set polys [lsort -real -index 0 [dict get $rects poly]]
+    set contacts [lsort -real -index 0 [dict get $rects $contact_layer]]
     set activ [wo::device::extent [concat [dict get $rects $diff_layer] [dict get $rects $contact_layer] $gates]]
-    set dx [expr {$x - [lindex [wo::centre [lindex $gates 0]] 0]}]
-    set dy [expr {$y - [lindex $activ 1]}]
-    if {[catch {wo::device::fit $kind [wo::shift $activ $dx $dy]} problem options]} {
-        wo::device::drop $target $name
-        return -options $options $problem
+
+    # space the copies and check each against the frame before any is placed
+    lassign $activ x1 y1 x2
+    if {$x eq ""} {
+        set dx [expr {$edge - $x1}]
+    } else {
+        set dx [expr {$x - [lindex [wo::centre [lindex $gates 0]] 0]}]
+    }
+    set dy [expr {$y - $y1}]
+    set step [expr {$x2 - $x1 + [wo::template::rule Act_b]}]
+    set offsets {}
+    for {set index 0} {$index < $m} {incr index} {
+        set offset [wo::snap [expr {$dx + $index * $step}]]
+        set what [expr {$m == 1 ? "its Activ" : "the Activ of copy [expr {$index + 1}] of $m"}]
+        if {[catch {wo::device::fit $kind [wo::shift $activ $offset $dy] $what} problem options]} {
+            wo::device::drop $target $name
+            return -options $options $problem
+        }
+        lappend offsets $offset
     }
 
-    # place and flatten into the target cell
+    # place and flatten each copy into the target cell
     ::magic::load $target
-    ::magic::box values [wo::snap $dx]um [wo::snap $dy]um [wo::snap $dx]um [wo::snap $dy]um
-    set use [::magic::getcell $name child 0 0 parent [wo::snap $dx]um [wo::snap $dy]um]
-    if {$use eq ""} {
-        wo::fail "device $name was not placed in $target"
+    set dy [wo::snap $dy]
+    foreach offset $offsets {
+        ::magic::box values ${offset}um ${dy}um ${offset}um ${dy}um
+        set use [::magic::getcell $name child 0 0 parent ${offset}um ${dy}um]
+        if {$use eq ""} {
+            wo::fail "device $name was not placed in $target"
+        }
+        ::magic::flatten -doinplace $use
     }
-    ::magic::flatten -doinplace $use
     ::magic::cellname delete $name
 
-    # endcaps on the contact metal
-    set sd {}
-    foreach box [lsort -real -index 0 [dict get $rects $contact_layer]] {
-        lappend sd [wo::device::endcaps [wo::shift $box $dx $dy]]
+    # add endcaps and collect the boxes of each copy
+    set copies {}
+    foreach offset $offsets {
+        lappend copies [dict create \
+            gate [lmap box $gates {wo::shift $box $offset $dy}] \
+            poly [lmap box $polys {wo::shift $box $offset $dy}] \
+            sd [lmap box $contacts {wo::device::endcaps [wo::shift $box $offset $dy]}] \
+            activ [wo::shift $activ $offset $dy]]
     }
-    return [dict create \
-        gate [lmap box $gates {wo::shift $box $dx $dy}] \
-        poly [lmap box [lsort -real -index 0 [dict get $rects poly]] {wo::shift $box $dx $dy}] \
-        sd $sd \
-        activ [wo::shift $activ $dx $dy]]
+    set result [dict create]
+    foreach key {gate poly sd} {
+        dict set result $key [concat {*}[lmap copy $copies {dict get $copy $key}]]
+    }
+    dict set result activ [wo::device::extent [lmap copy $copies {dict get $copy activ}]]
+    dict set result copies $copies
+    return $result
 }
 
 # Go back to the target cell and forget a scratch device
@@ -243,7 +307,7 @@ proc wo::device::extent {boxes} {
 }
 
 # Series stack with uncontacted diffusion between its gates
-proc wo::device::stack {kind w l x y sd pitch} {
+proc wo::device::stack {kind w l x edge y sd pitch} {
     set cut [wo::template::rule Cnt_a]
     set surround [wo::template::rule Cnt_c]
     set extension [wo::template::rule Gat_c]
@@ -251,8 +315,12 @@ proc wo::device::stack {kind w l x y sd pitch} {
     set contact [expr {$kind eq "nstack" ? "ndiffc" : "pdiffc"}]
     set top [wo::snap [expr {$y + $w}]]
     lassign [concat $sd $sd] left_sd right_sd
+    set half [expr {$cut / 2.0}]
 
-    # gate centres
+    # gate centres, the first one from the Activ's left edge unless -x is given
+    if {$x eq ""} {
+        set x [wo::snap [expr {$edge + $surround + $half + $left_sd}]]
+    }
     set centres [list $x]
     foreach step $pitch {
         lappend centres [wo::snap [expr {[lindex $centres end] + $step}]]
@@ -261,7 +329,6 @@ proc wo::device::stack {kind w l x y sd pitch} {
     # diffusion, then gates over it
     set left [wo::snap [expr {$x - $left_sd}]]
     set right [wo::snap [expr {[lindex $centres end] + $right_sd}]]
-    set half [expr {$cut / 2.0}]
     set activ [list [wo::snap [expr {$left - $half - $surround}]] $y [wo::snap [expr {$right + $half + $surround}]] $top]
     wo::device::fit $kind $activ
     wo::paint $diff $activ

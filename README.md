@@ -143,7 +143,7 @@ A recipe starts with `wo::template dense7 -sites N`, which prints the site, rail
 | Command | What it does |
 |---|---|
 | `wo::template NAME ?-sites N? ?-psd yes\|no?` | loads templates/NAME.tcl, checks it against the kit's rules and prints its values, and with `-sites` (at least 1) draws the rails, NWell and pSD of a frame N sites wide |
-| `wo::device KIND -w W ?-l L? ?-ng N? ?-m M? ?-x X? ?-y Y? ?-sd D? ?-pitch P?` | draws one device (`nmos` and `pmos` through the kit generator, `nstack` and `pstack` as series stacks with uncontacted diffusion, `ptap` and `ntap`, which need `-l` and `-y`) and returns its gate, poly, source-drain and Activ boxes as a dict. `-x` is the centre of the first gate, `-sd` the distance from a gate centre to its contacts and `-pitch` the gate pitch of a stack |
+| `wo::device KIND -w W ?-l L? ?-ng N? ?-m M? ?-x X? ?-y Y? ?-sd D? ?-pitch P?` | draws one device (`nmos` and `pmos` through the kit generator, `nstack` and `pstack` as series stacks with uncontacted diffusion, `ptap` and `ntap`, which need `-l` and `-y`) and returns its gate, poly, source-drain and Activ boxes as a dict. Without `-x` the device is placed at the first free x of its band (section Placing devices). `-x` is the centre of the first gate, or the lower-left corner of a tap, `-m` the number of copies of an `nmos` or `pmos` side by side, `-sd` the distance from a gate centre to its contacts and `-pitch` the gate pitch of a stack |
 | `wo::cell NAME` | runs cells/NAME/layout.tcl, labels the ports, sets the LEF class, site and symmetry, and writes the .mag and GDS into build/ |
 | `wo::views ?NAME ...?` | writes the LEF and CDL of each named cell, or with no name of every cell with a recipe and the library views (section Views of one cell) |
 | `wo::char NAME ?-corner typ\|slow?` | characterises the extracted cell at one corner into build/lib/CORNER/NAME.lib (section Characterisation) |
@@ -155,6 +155,27 @@ A recipe starts with `wo::template dense7 -sites N`, which prints the site, rail
 | `wo::gate X Y1 Y2 ?L?` | draws gate poly of length L (0.13 um by default) centred on X, for a gate that crosses the band or runs on to a contact |
 | `wo::pin PORT BOX ?LAYER?` | paints the pin shape of a port (Metal1 by default) for `wo::cell` to label |
 | `wo::class CLASS` | sets the LEF class of the cell (`CORE`, `{CORE WELLTAP}` or `{CORE SPACER}`) |
+
+### Placing devices
+
+When you leave out `-x`, `wo::device` places the device at the first free x of its band. In an empty band its Activ starts at the template's side clearance (0.105 um in dense7). Otherwise it starts 0.21 um (the kit's Act.b) right of the rightmost Activ already in the band. Magic is asked for that Activ at the time of the call, so every diffusion, tap and transistor counts, including shapes you painted by hand, and the order of your calls is the order along the row. The bands are the ones given above, so a substrate tie placed after an NMOS lands right of it, and an NWell tie lands right of the PMOS. When you give `-x`, the device is placed as before, with X as the centre of the first gate of an `nmos`, `pmos`, `nstack` or `pstack` and as the lower-left corner of the Activ of a `ptap` or `ntap`.
+
+`-m M` draws M copies of an `nmos` or `pmos` side by side along the row, each on its own Activ with its contacts, 0.21 um apart. Every copy is checked against the frame and the band before anything is drawn, so a command whose last copy does not fit draws nothing. The other kinds take only `-m 1`, and `-m` must be a whole number of at least 1. For example, in a recipe that starts with
+
+    wo::template dense7 -sites 4
+    wo::device nmos -w 0.5 -ng 2
+
+the two-finger NMOS is placed with its Activ from x = 0.105 to 1.425 um. In a frame of 7 sites, `wo::device pmos -w 0.8 -ng 2 -m 2` draws two such PMOS, with their Activ from 0.105 to 1.425 um and from 1.635 to 2.955 um. In the frame of 4 sites the second copy does not fit, and the same command is refused.
+
+The dict that `wo::device` returns holds these boxes, in um:
+
+| Key | Contents |
+|---|---|
+| `gate` | gate boxes of every copy, left to right |
+| `poly` | poly boxes of every copy, left to right |
+| `sd` | source and drain contact boxes of every copy, left to right |
+| `activ` | one box over the Activ of every copy |
+| `copies` | one dict per copy with its own `gate`, `poly`, `sd` and `activ` (`nmos` and `pmos` only) |
 
 ### Views of one cell
 
