@@ -57,7 +57,8 @@ char: extract views-lef
 
 char-cells: $(LIBRARIES)
 
-CHARACTERISER = tcl/wo/char.tcl scripts/char.tcl
+CHARACTERISER = $(addprefix tcl/wo/,char.tcl char_arcs.tcl char_deck.tcl char_measures.tcl char_output.tcl liberty_write.tcl) \
+	scripts/char.tcl
 KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 KIT_LIBERTY_typ = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_LIBERTY_slow = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -66,7 +67,7 @@ define corner_rules
 build/lib/$(1)/%.lib: build/extracted/%.spice cells/%/char.tcl $$(CHARACTERISER) $$(KIT_LIBERTY_$(1))
 	@$$(TCLSH) scripts/char.tcl cell $$* $(1)
 
-build/lib/$$(LIBRARY_$(1)).lib: $$(TIMED:%=build/lib/$(1)/%.lib) build/lef/wo.lef tcl/wo/char.tcl
+build/lib/$$(LIBRARY_$(1)).lib: $$(TIMED:%=build/lib/$(1)/%.lib) build/lef/wo.lef tcl/wo/char.tcl tcl/wo/liberty_write.tcl
 	@$$(TCLSH) scripts/char.tcl library $(1) $$@ "$$(TIMED)" "$$(PHYSICAL)"
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
@@ -91,7 +92,7 @@ build/doc/area.md: build/lef/wo.lef cells/nearest.tcl tcl/wo/area.tcl scripts/ar
 	@$(TCLSH) scripts/area.tcl build/lef/wo.lef build/doc/area.md
 
 # Verilog models with specify delays from the typ Liberty
-build/verilog/wo.v: build/lib/$(LIBRARY_typ).lib $(wildcard cells/*/*.v) tcl/wo/liberty.tcl tcl/wo/verilog.tcl scripts/verilog.tcl
+build/verilog/wo.v: build/lib/$(LIBRARY_typ).lib $(wildcard cells/*/*.v) tcl/wo/liberty_read.tcl tcl/wo/verilog.tcl scripts/verilog.tcl
 	@echo "verilog models"
 	@$(TCLSH) scripts/verilog.tcl build/lib/$(LIBRARY_typ).lib $@ $(CELLS)
 

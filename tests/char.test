@@ -262,15 +262,15 @@ test char-bisect-never-passes {a stub that never rises stops the deck at the pas
 
 # Write Liberty
 test char-table-nan {a NaN value in a table is refused} -body {
-    wo::char::table cell_rise wo_delay {0.05 0.2} {0.001 0.01} {{0.0787 0.118} {NaN 0.137}} 8
+    wo::liberty::write_table cell_rise wo_delay {0.05 0.2} {0.001 0.01} {{0.0787 0.118} {NaN 0.137}} 8
 } -returnCodes error -result "wo: not a number: 'NaN'"
 
 test char-table-short-row {a row of one value for two loads is refused} -body {
-    wo::char::table cell_rise wo_delay {0.05 0.2} {0.001 0.01} {{0.0787 0.118} {0.096}} 8
+    wo::liberty::write_table cell_rise wo_delay {0.05 0.2} {0.001 0.01} {{0.0787 0.118} {0.096}} 8
 } -returnCodes error -result "wo: table cell_rise has a row of 1 values for 2 index values"
 
 test char-group {the complete output gives a cell_rise table in ns} -body {
-    set group [wo::char::cell_group $tiny $tags [wo::char::results $complete $tags $grid] $grid 4.2336]
+    set group [wo::liberty::cell_group $tiny $tags [wo::char::results $complete $tags $grid] $grid 4.2336]
     regexp {cell_rise \(wo_delay\) \{[^\}]*\}} $group table
     regexp -all -inline {"[^"]*"} $table
 } -result {{"0.05, 0.2"} {"0.001, 0.01"} {"0.07865, 0.1184"} {"0.09602, 0.1367"}}
@@ -278,11 +278,11 @@ test char-group {the complete output gives a cell_rise table in ns} -body {
 test char-group-missing-point {a delay point missing from the results is refused} -body {
     set results [wo::char::results $complete $tags $grid]
     dict unset results d0 {slew=0.05 load=0.01}
-    wo::char::cell_group $tiny $tags $results $grid 4.2336
+    wo::liberty::cell_group $tiny $tags $results $grid 4.2336
 } -returnCodes error -result "wo: no rise_delay_ps at slew=0.05 load=0.01"
 
 test char-figure {numbers are written to six significant digits} -body {
-    lmap value {0.123456789 136.7 1234567.89 -0.0} {wo::char::figure $value}
+    lmap value {0.123456789 136.7 1234567.89 -0.0} {wo::liberty::figure $value}
 } -result {0.123457 136.7 1.23457e+06 0}
 
 # Count transients against the ceiling
@@ -434,7 +434,7 @@ set pair_tags [dict create k0 [list capacitance [lindex [dict get $pair capacita
 proc pair_group {first second} {
     global pair pair_tags grid
     set results [dict create k0 [dict create 0 $first 1 $second] l0 [dict create {} {leakage_pw 10.0}]]
-    set group [wo::char::cell_group $pair $pair_tags $results $grid]
+    set group [wo::liberty::cell_group $pair $pair_tags $results $grid]
     regexp {pin \(S\) \{[^\}]*\}} $group pin
     lmap key {capacitance rise_capacitance fall_capacitance} {
         regexp "\\m$key : (\[^;\]*);" $pin -> value

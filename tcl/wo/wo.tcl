@@ -7,7 +7,11 @@ namespace eval wo {
     variable technology ihp-sg13g2
 }
 
-foreach part {util template draw device cell views area char liberty verilog} {
+foreach part {
+    util template draw device cell views area
+    char char_arcs char_deck char_measures char_output
+    liberty_read liberty_write verilog
+} {
     source [file join $wo::here $part.tcl]
 }
 unset part

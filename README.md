@@ -56,7 +56,7 @@ The timing views come from ngspice runs of the netlist that `signoff extract` wr
 
 The index values are read from the kit's Liberty of the same corner and never typed: seven input slews from 18.6 ps to 2.507 ns and seven loads from 1 fF to 300 fF for delay, slew and energy, four slews for setup, hold and pulse width. Delays are taken between the 50% points and slews between 20% and 80%. The input is a straight ramp whose 20 to 80% time is the index value (slew derate 1), as in the kit.
 
-`make char` runs `wo::char` once for each cell and corner, in parallel, and then merges the cell groups into the two Liberty files in build/lib with a header in the form of the kit's (units, thresholds, operating conditions, voltage map and pg_pin groups). The merge puts in each cell's area from build/lef/wo.lef, so a cell group holds no area and a deck runs again only when the cell's extracted netlist, its cells/NAME/char.tcl, the characteriser (tcl/wo/char.tcl and scripts/char.tcl) or the kit's Liberty of that corner changes. A recipe change that leaves the netlist as it was rebuilds the GDS, the LEF and the merged Liberty, and runs no deck. A combinational output takes its function from the `assign` of cells/NAME/NAME.v, and the latch and flip-flop groups are given in cells/NAME/char.tcl. The cells with no logic (tap_1 and the fill cells) are listed with their area only. You can also run one cell from tclsh or from Magic's prompt:
+`make char` runs `wo::char` once for each cell and corner, in parallel, and then merges the cell groups into the two Liberty files in build/lib with a header in the form of the kit's (units, thresholds, operating conditions, voltage map and pg_pin groups). The merge puts in each cell's area from build/lef/wo.lef, so a cell group holds no area and a deck runs again only when the cell's extracted netlist, its cells/NAME/char.tcl, the characteriser (the char files and liberty_write.tcl in tcl/wo, and scripts/char.tcl) or the kit's Liberty of that corner changes. A recipe change that leaves the netlist as it was rebuilds the GDS, the LEF and the merged Liberty, and runs no deck. A combinational output takes its function from the `assign` of cells/NAME/NAME.v, and the latch and flip-flop groups are given in cells/NAME/char.tcl. The cells with no logic (tap_1 and the fill cells) are listed with their area only. You can also run one cell from tclsh or from Magic's prompt:
 
     lappend auto_path tcl
     package require wo
@@ -205,6 +205,24 @@ The Verilog model and the datasheet of a cell are not written by `wo::views` yet
 | tests/ | tcltest files, with their own inputs in cases/, inputs taken from elsewhere in fixtures/ and fault patches in faults/ | yes |
 | doc/ | the row template (template.md), the area report (area.md, written only by `make update-views`), the test block (block.md), the design review table (design_review.rst) and the CI times (ci.md) | yes |
 | build/ | everything that is built | never |
+
+### The package's files
+
+| File in tcl/wo | Contents |
+|---|---|
+| wo.tcl, pkgIndex.tcl | the package, which loads the files below |
+| util.tcl | messages, option and grid checks, painting and file helpers |
+| template.tcl | row templates and the kit's rule values |
+| draw.tcl, device.tcl | drawing helpers and `wo::device` |
+| cell.tcl, views.tcl | `wo::cell` and `wo::views` |
+| area.tcl | the area report |
+| char.tcl | `wo::char`, the corners and settings, the kit's index values, the ngspice run and the library merge |
+| char_arcs.tcl | the language of cells/NAME/char.tcl and the legal input states |
+| char_deck.tcl | the deck: netlist, stimuli, windows and edge measures |
+| char_measures.tcl | the control blocks of delay, power, capacitance, leakage and constraints |
+| char_output.tcl | the reader of ngspice's output |
+| liberty_read.tcl, liberty_write.tcl | the Liberty reader, and the writer of cell groups and the library header |
+| verilog.tcl | the Verilog models with specify delays |
 
 ## Open items
 
