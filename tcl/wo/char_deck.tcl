@@ -86,7 +86,7 @@ proc wo::char::netlist {name corner netlist inputs outputs} {
 
 # Control text for one stimulus: ramps, window, PWL sources and loads. The
 # caller has set the vectors ramp (measured ramp), fast (other ramps),
-# window and load; `timing` maps a slot to an expression for its centre, and
+# window and load; `centres` maps a slot to an expression for its centre, and
 # `ramps` maps a slot to the ramp vector of its pins.
 proc wo::char::stimulus {inputs outputs loaded vdd start events centres ramps} {
     set lines {}
