@@ -188,6 +188,7 @@ proc wo::liberty::power_part {groups entry points grid} {
     return $groups
 }
 
+# Leakage of one state
 proc wo::liberty::leakage_part {groups entry points grid} {
     dict update groups leakages leakages {
         lappend leakages [list [dict get [lindex $entry 1] when] [dict get $points {} leakage_pw]]
