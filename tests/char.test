@@ -177,6 +177,46 @@ test char-results-wrong-pick {a deck that picked the faster side state is refuse
     wo::char::results [change $complete "picked d0 1" "picked d0 0"] $tags $grid
 } -returnCodes error -result "wo: d0: the deck picked state 0, but the slowest is 1 (152.3 161.8)"
 
+# Leakage of a stub whose supply and D input each feed a resistor to ground
+proc run_leakage_stub {name states} {
+    global tiny grid work
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    set lines [list "* char test stub $name, written by tests/char.test" \
+        "Vdd vdd 0 1.2" "Rdd vdd 0 1e9" \
+        "Vin_d d 0 PWL(0 0 1 0)" "Rd d 0 2e9" "Vin_clk clk 0 PWL(0 0 1 0)" \
+        "Vmeter_q q load_q 0" "Cload_q load_q 0 1e-15" "Rq q 0 1e6" \
+        ".control" "set num_threads = 1" "set runs = 0" "set leakage_sum = 0" \
+        "let fast = [lindex [dict get $grid delay index_1] 0] * 1e-9 / 0.6"]
+    set tags [dict create]
+    set index 0
+    foreach {when start} $states {
+        set entry [dict create when $when variants [list [list $start {}]]]
+        dict set tags l$index [list leakage $entry]
+        lappend lines {*}[wo::char::leakage_block l$index $tiny $entry {D CLK} {Q} $grid 1.2]
+        incr index
+    }
+    lappend lines "echo \"transients \$runs\"" ".endc" ".end"
+    write_text [file join $folder deck.sp] "[join $lines \n]\n"
+    write_text [file join $folder .spiceinit] "set num_threads=1\n"
+    set results [wo::char::results [wo::char::simulate $folder deck.sp $tags "stub $name"] $tags $grid]
+    lmap tag [dict keys $tags] {dict get $results $tag {} leakage_pw}
+}
+
+# The supply gives 1.2 V over 1 Gohm, 1440 pW, and D held high 1.2 V over
+# 2 Gohm, 720 pW more
+test char-leakage-input {a state with D high adds exactly the power that D's source gives} -body {
+    lassign [run_leakage_stub leakage_input {!D {D 0 CLK 0} D {D 1 CLK 0}}] low high
+    puts "  D low $low pW, D high $high pW"
+    list [format %.3f $low] [format %.3f [expr {$high - $low}]]
+} -result {1440.000 720.000}
+
+test char-leakage-other-input {a state with only CLK high adds nothing, because CLK's source feeds no load} -body {
+    lassign [run_leakage_stub leakage_clock {!CLK {D 0 CLK 0} CLK {D 0 CLK 1}}] low high
+    list [format %.3f $low] [format %.3f $high]
+} -result {1440.000 1440.000}
+
 # Bisect against a stub output
 set stub_tags [dict create c0rise [list constraint $setup rise]]
 

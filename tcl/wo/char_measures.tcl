@@ -186,7 +186,9 @@ proc wo::char::capacitance_block {tag cell entry inputs outputs grid vdd} {
     return $lines
 }
 
-# Control text of one leakage state: supply current at the end of the last window
+# Control text of one leakage state: static power at the end of a quiet hold,
+# from the supply and from every input held high, as the kit counts it. The
+# mean supply current alone goes to leakage_sum, which the energies take off.
 proc wo::char::leakage_block {tag cell entry inputs outputs grid vdd} {
     variable quiet
     set drive [dict get $cell drive]
@@ -199,7 +201,18 @@ proc wo::char::leakage_block {tag cell entry inputs outputs grid vdd} {
         dict set ramps $slot fast
     }
     set slew [lindex [dict get $grid delay index_1] 0]
-    lassign [wo::char::stimulus $inputs $outputs "" $vdd $start $events $centres $ramps] stimulus
+    lassign [wo::char::stimulus $inputs $outputs "" $vdd $start $events $centres $ramps] stimulus level
+
+    # Measure each source over the last tenth of the hold
+    set measure [list "meas tran current avg i(vdd) from=\$&settled to=\$&stop"]
+    set power [list "current * $vdd"]
+    foreach pin $inputs {
+        if {[dict get $level $pin]} {
+            set node [wo::char::node $pin]
+            lappend measure "meas tran current_$node avg i(vin_$node) from=\$&settled to=\$&stop"
+            lappend power "current_$node * $vdd"
+        }
+    }
     list "* $tag: leakage [dict get $entry when]" \
         "let ramp = $slew * 1e-9 / 0.6" "let load = 0" \
         {*}[wo::char::window_lines $drive] \
@@ -211,8 +224,8 @@ proc wo::char::leakage_block {tag cell entry inputs outputs grid vdd} {
         "let runs = \$runs + 1" \
         "set runs = \"\$&runs\"" \
         "let settled = stop - $quiet / 10" \
-        "meas tran current avg i(vdd) from=\$&settled to=\$&stop" \
-        "let leakage_pw = -current * $vdd * 1e12" \
+        {*}$measure \
+        "let leakage_pw = -([join $power { + }]) * 1e12" \
         "let leakage_sum = \$leakage_sum - current" \
         "set leakage_sum = \"\$&leakage_sum\"" \
         "echo \"point $tag leakage_pw=\$&leakage_pw\"" \
