@@ -18,7 +18,7 @@ LIBRARY_slow = wo_slow_1p08V_125C
 CORNERS = typ slow
 LIBRARIES = $(foreach corner,$(CORNERS),build/lib/$(LIBRARY_$(corner)).lib)
 
-.PHONY: all cells extract char char-cells views update-views update-block-picture block test test-tcl signoff study clean
+.PHONY: all cells extract char char-cells views update-views update-block-picture block test test-tcl reference signoff study clean
 .DELETE_ON_ERROR:
 
 all: cells extract char views
@@ -108,10 +108,16 @@ update-views: views
 update-block-picture: build/block/6_final.odb
 	cp $(BLOCK_WORK)/reports/wo-sg13g2/wo_tile/base/final_placement.webp.png doc/block_placement.png
 
-test: test-tcl all block signoff
+test: test-tcl all reference block signoff
 
 test-tcl:
 	$(TCLSH) tests/all.tcl
+
+# The kit's inverter, extracted by signoff and characterised at typ, against
+# the kit's typ Liberty. It writes only under build/reference and needs no
+# make char.
+reference:
+	@$(TCLSH) scripts/reference.tcl
 
 signoff: all block
 	signoff run signoff/wo.toml
