@@ -217,7 +217,7 @@ test char-leakage-other-input {a state with only CLK high adds nothing, because 
     list [format %.3f $low] [format %.3f $high]
 } -result {1440.000 1440.000}
 
-# Bisect against a stub output
+# Search against a stub output
 set stub_tags [dict create c0rise [list constraint $setup rise]]
 
 # Control lines that raise Q 100 ps after the clock centre, later by as
@@ -237,8 +237,11 @@ proc stub {capture pushout} {
 
 # Write and run a stub deck. When the deck stops on its own error line,
 # return the log so that the reader sees the same output.
-proc run_stub {name after} {
-    global tiny setup grid stub_tags work
+proc run_stub {name after {grid ""}} {
+    global tiny setup stub_tags work
+    if {$grid eq ""} {
+        set grid $::grid
+    }
     set folder [file join $work $name]
     file delete -force $folder
     file mkdir $folder
@@ -265,30 +268,70 @@ proc run_stub {name after} {
     return $output
 }
 
-# Bisection step of the deck, from the bracket widened by the two ramps
-proc bisection_step {slew related} {
-    lassign $wo::char::bracket low high
-    set ramps [expr {($slew + $related) * 1e-9 / 0.6}]
-    set low [expr {$low - $ramps / 4}]
-    set high [expr {$high + $ramps / 4}]
-    expr {($high - $low) / 2 ** $wo::char::steps * 1e12}
-}
+# Search settings in ps, and the budget of the stub's one point
+set resolution_ps [expr {$wo::char::resolution * 1e12}]
 
 # With a pushout from 200 ps and a slope of one, Q settles at exactly 1.1 x
 # 100 ps for an offset of 190 ps.
-test char-bisect-threshold {the setup lands within one step of the 1.1 x nominal threshold} -body {
+test char-search-threshold {the setup lands within the resolution of the 1.1 x nominal threshold} -body {
     set output [run_stub threshold [stub 50e-12 200e-12]]
     set results [wo::char::results $output $stub_tags $grid]
     set point [dict get $results c0rise {slew=0.06 related=0.06}]
-    set step [bisection_step 0.06 0.06]
     set value [dict get $point value_ps]
     set fail [dict get $point fail_ps]
-    puts "  value_ps $value, fail_ps $fail, step [format %.3f $step] ps"
-    list [expr {$value >= 190 && $value <= 190 + $step + 1e-3}] \
-        [expr {$fail < 190 && $fail >= 190 - $step - 1e-3 && $fail > 50}] \
-        [expr {abs($value - $fail - $step) < 1e-3}] [dict get $point nominal_ps] [dict get $point floor] \
-        [expr {[dict get $results transients] == $wo::char::steps + 2}]
+    set ran [dict get $results transients]
+    puts "  value_ps $value, fail_ps $fail, $ran transients"
+    list [expr {$value >= 190 && $value <= 190 + $resolution_ps}] \
+        [expr {$fail < 190 && $fail >= 190 - $resolution_ps}] \
+        [expr {$value - $fail <= $resolution_ps + 1e-6}] [dict get $point nominal_ps] [dict get $point floor] \
+        [expr {$ran <= [wo::char::constraint_budget $setup rise $grid]}]
 } -result {1 1 1 100.0 0.0 1}
+
+# A second row, 10 ps slower in slew, whose threshold lies 300 ps from the
+# first row's, so that the seed from the first row misses it
+set two_rows [dict replace $grid constraint {index_1 {0.06 0.07} index_2 0.06}]
+
+proc shifted_stub {shift} {
+    set pushout "(200e-12 + (\$slew - 0.06) * 100 * $shift)"
+    stub "($pushout - 150e-12)" $pushout
+}
+
+proc two_thresholds {name shift} {
+    global stub_tags two_rows resolution_ps setup
+    set results [wo::char::results [run_stub $name [shifted_stub $shift] $two_rows] $stub_tags $two_rows]
+    set found {}
+    foreach {slew threshold} [list 0.06 190 0.07 [expr {190 + $shift * 1e12}]] {
+        set point [dict get $results c0rise "slew=$slew related=0.06"]
+        set value [dict get $point value_ps]
+        set fail [dict get $point fail_ps]
+        puts "  slew $slew: threshold $threshold ps, value_ps $value, fail_ps $fail"
+        lappend found [expr {$value >= $threshold && $fail < $threshold && $value - $fail <= $resolution_ps + 1e-6}]
+    }
+    set ran [dict get $results transients]
+    puts "  $ran transients"
+    lappend found [expr {$ran <= [wo::char::constraint_budget $setup rise $two_rows]}]
+}
+
+test char-search-seed-above {a seed above the threshold passes, and the steps widen down to it} -body {
+    two_thresholds seed_above -300e-12
+} -result {1 1 1}
+
+test char-search-seed-below {a seed below the threshold fails, and the steps widen up to it} -body {
+    two_thresholds seed_below 300e-12
+} -result {1 1 1}
+
+test char-search-resolution-at {a resolution of 5 ps is taken} -body {
+    wo::char::constraint_budget $setup rise $grid
+} -match regexp -result {^[0-9]+$}
+
+test char-search-resolution-over {a resolution just over 5 ps is refused} -setup {
+    set saved $wo::char::resolution
+    set wo::char::resolution 5.001e-12
+} -cleanup {
+    set wo::char::resolution $saved
+} -body {
+    wo::char::constraint_budget $setup rise $grid
+} -returnCodes error -result "wo: the constraint search's resolution of 5.001 ps is coarser than 5 ps"
 
 test char-bisect-always-passes {a stub that always rises stops the deck with both bracket ends passing} -body {
     wo::char::results [run_stub always [stub -1e-6 -1e-6]] $stub_tags $grid

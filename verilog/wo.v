@@ -57,7 +57,7 @@ module cfglatch_1 (D, WE, CLR, Q, QN);
     (D -=> QN) = (0.2297, 0.1974);
     (posedge WE => (QN -: D)) = (0.2385, 0.2251);
     (CLR => QN) = (0.2853, 0.2853);
-    $setuphold(negedge WE, D, 0.5174, -0.1650);
+    $setuphold(negedge WE, D, 0.5132, -0.1674);
     $width(posedge WE, 0.8778);
     $width(posedge CLR, 0.8778);
   endspecify
@@ -105,7 +105,7 @@ module cfgsff_1 (D, CLK, Q);
 
   specify
     (posedge CLK => (Q +: D)) = (0.3710, 0.3077);
-    $setuphold(posedge CLK, D, 0.1301, 0.1947);
+    $setuphold(posedge CLK, D, 0.1274, 0.1883);
     $width(posedge CLK, 0.8778);
     $width(negedge CLK, 0.8778);
   endspecify

@@ -15,9 +15,8 @@ namespace eval wo::char {
         pulse mpw_CONSTRAINT_4x4 power passive_POWER_7x1ds1
     }
 
-    # Transients allowed in one deck, and bisection steps after the two ends
+    # Transients allowed in one deck
     variable ceiling 1300
-    variable steps 8
 
     # Thresholds as a share of the supply, and the straight ramp's 20 to 80%
     # share of its full swing
@@ -34,6 +33,12 @@ namespace eval wo::char {
     # allowance on the nominal delay
     variable bracket {-0.5e-9 1.0e-9}
     variable pushout 1.1
+
+    # Width of the last bracket of a constraint search, and its first step from
+    # a seed. Seeds taken from the neighbouring points of the tables that the
+    # bisection search wrote missed their values by 36 ps in the median.
+    variable resolution 5e-12
+    variable seed_margin 40e-12
 
     # Quiet time after a leakage state's last event, over whose last tenth
     # the supply current is averaged. Supply current after an event decays

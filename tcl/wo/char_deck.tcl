@@ -14,12 +14,8 @@ proc wo::char::ports {path name} {
 
 # Transients that a deck of this cell runs at most
 proc wo::char::count {cell grid} {
-    variable steps
     set slews [llength [dict get $grid delay index_1]]
     set loads [llength [dict get $grid delay index_2]]
-    set constrained [llength [dict get $grid constraint index_1]]
-    set related [llength [dict get $grid constraint index_2]]
-    set pulses [llength [dict get $grid pulse index_1]]
     set powers [llength [dict get $grid power index_1]]
 
     set total 0
@@ -28,8 +24,9 @@ proc wo::char::count {cell grid} {
         incr total [expr {$slews * $loads + ($variants > 1 ? $variants : 0)}]
     }
     foreach constraint [dict get $cell constraints] {
-        set points [expr {[dict get $constraint type] eq "min_pulse_width" ? $pulses : $constrained * $related}]
-        incr total [expr {[dict size [dict get $constraint edges]] * $points * ($steps + 2)}]
+        dict for {edge stimulus} [dict get $constraint edges] {
+            incr total [wo::char::constraint_budget $constraint $edge $grid]
+        }
     }
     foreach capacitance [dict get $cell capacitances] {
         incr total [llength [dict get $capacitance variants]]
