@@ -24,6 +24,11 @@ test liberty-garbled-number {a value that is not a number is refused with its li
     wo::liberty::read [file join $liberty garbled_number.lib]
 } -returnCodes error -match glob -result "wo: */garbled_number.lib line 23: cell_rise of cell buf_1 pin Y (related_pin A) holds a value that is not a number: '0.1x6'"
 
+# Refuse what Tcl reads as a double but Liberty never holds
+test liberty-decimal {finite decimals pass, and Inf, NaN, hexadecimal and overflow do not} -body {
+    lmap text {1.5e-3 -0.25 .5 7 Inf NaN 0x10 1e400 1e308} {wo::liberty::decimal $text}
+} -result {1 1 1 1 0 0 0 0 1}
+
 test liberty-short-row {a row shorter than index_2 is refused} -body {
     wo::liberty::read [file join $liberty short_row.lib]
 } -returnCodes error -match glob -result "wo: */short_row.lib line 23: cell_rise of cell buf_1 pin Y (related_pin A) has a row of 2 values for 3 index_2 points"

@@ -132,11 +132,11 @@ test reference-garbled {a garbled table value fails} -body {
 
 test reference-not-finite {a table value of nan fails} -body {
     compare wo_nan.lib
-} -returnCodes error -match glob -result "wo: */wo_nan.lib: rise_transition of cell inv_1 at A to Y, slew 0.2 ns, load 0.001 pF: 'nan' is not a decimal number"
+} -returnCodes error -match glob -result "wo: */wo_nan.lib line 48: rise_transition of cell inv_1 pin Y (related_pin A) holds a value that is not a number: 'nan'"
 
 test reference-garbled-leakage {a garbled leakage value fails} -body {
     compare wo_garbled_leakage.lib
-} -returnCodes error -match glob -result "wo: */wo_garbled_leakage.lib line 26: leakage of cell inv_1 when 'A&!Y': '87.99.2' is not a decimal number"
+} -returnCodes error -match glob -result "wo: */wo_garbled_leakage.lib line 26: leakage of cell inv_1 when 'A&!Y': '87.99.2' is not a finite decimal number"
 
 test reference-grid {a load index that differs from the kit's fails} -body {
     compare wo_grid.lib

@@ -181,10 +181,17 @@ proc wo::liberty::line {group name} {
     return [dict get $group line]
 }
 
+# Whether a text is a finite decimal number. Tcl's own check also takes
+# Inf, NaN, hexadecimal and values too large for a double.
+proc wo::liberty::decimal {text} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+        && abs(double($text)) < Inf}
+}
+
 # Numeric attribute, or "" when the group lacks it
 proc wo::liberty::number {path group name what} {
     set value [wo::liberty::attr $group $name]
-    if {$value ne "" && ![string is double -strict $value]} {
+    if {$value ne "" && ![wo::liberty::decimal $value]} {
         wo::fail "$path line [wo::liberty::line $group $name]: $name of $what is not a number: '$value'"
     }
     return $value
@@ -195,7 +202,7 @@ proc wo::liberty::numbers {path line text what} {
     set result {}
     foreach word [split $text ,] {
         set word [string trim $word]
-        if {![string is double -strict $word]} {
+        if {![wo::liberty::decimal $word]} {
             wo::fail "$path line $line: $what holds a value that is not a number: '$word'"
         }
         lappend result $word

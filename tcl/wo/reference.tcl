@@ -24,19 +24,13 @@ namespace eval wo::reference {
     }
 }
 
-# A finite decimal number, or a failure that names where it stands.
-# wo::liberty takes anything that Tcl reads as a double, which includes
-# Inf, NaN and hexadecimal, so every figure is checked again here.
+# A finite decimal number, or a failure that names where it stands
 proc wo::reference::number {value where} {
     set text [string trim $value]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        wo::fail "$where: '$value' is not a decimal number"
+    if {![wo::liberty::decimal $text]} {
+        wo::fail "$where: '$value' is not a finite decimal number"
     }
-    set number [expr {double($text)}]
-    if {$number != $number || abs($number) == Inf} {
-        wo::fail "$where: '$value' is not a finite number"
-    }
-    return $number
+    expr {double($text)}
 }
 
 # Both libraries of a comparison, read once
