@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 ROOT := $(CURDIR)
 
-CELLS = tap_1 fill_1 fill_2 fill_4 cfglatch_1 cfgmux4_1 cfgsff_1
+CELLS = tap_1 fill_1 fill_2 fill_4 cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1
 PHYSICAL = tap_1 fill_1 fill_2 fill_4
 TIMED = $(filter-out $(PHYSICAL),$(CELLS))
 PACKAGE = $(wildcard tcl/wo/*.tcl) templates/dense7.tcl scripts/cell.tcl
@@ -18,7 +18,7 @@ LIBRARY_slow = wo_slow_1p08V_125C
 CORNERS = typ slow
 LIBRARIES = $(foreach corner,$(CORNERS),build/lib/$(LIBRARY_$(corner)).lib)
 
-.PHONY: all cells extract char char-cells views update-views update-block-picture block test test-tcl reference signoff study clean
+.PHONY: all cells extract char char-cells views update-views update-block-picture block test test-tcl reference tile signoff study clean
 .DELETE_ON_ERROR:
 
 all: cells extract char views
@@ -108,7 +108,7 @@ update-views: views
 update-block-picture: build/block/6_final.odb
 	cp $(BLOCK_WORK)/reports/wo-sg13g2/wo_tile/base/final_placement.webp.png doc/block_placement.png
 
-test: test-tcl all reference block signoff
+test: test-tcl all reference tile block signoff
 
 test-tcl:
 	$(TCLSH) tests/all.tcl
@@ -118,6 +118,11 @@ test-tcl:
 # make char.
 reference:
 	@$(TCLSH) scripts/reference.tcl
+
+# The tile's netlist with verilog/wo.v in Icarus Verilog: the write-strobe
+# gate, and a copy of the netlist with the gate's inputs exchanged
+tile:
+	@$(TCLSH) scripts/tile.tcl
 
 signoff: all block
 	signoff run signoff/wo.toml

@@ -71,7 +71,7 @@ Findings of the design review
      - inv_1 was planned in two sites (0.96 um), but one contacted finger needs 0.81 um of Activ plus 0.21 um of side clearance, 1.02 um in all.
      - medium
      - inv_1 takes three sites, and every recipe is sized at 0.51(k + 1) um per diffusion chain plus side clearance.
-     - signoff drc and abutment of cfglatch_1 and cfgmux4_1, which are sized by the same rule, in every flip against every other cell. The inverter pair of cfgmux4_1 is one such chain, with 0.255 um from each gate to its contacts except where a strap or a contact's Metal1 runs beside it. Not built yet: inv_1 and its abutment against itself in both flips (``library:cell:inv_1``).
+     - signoff drc and abutment of cfglatch_1 and cfgmux4_1, which are sized by the same rule, in every flip against every other cell. The inverter pair of cfgmux4_1 is one such chain, with 0.255 um from each gate to its contacts except where a strap or a contact's Metal1 runs beside it. inv_1 is drawn in three sites, one common-gate column with its Activ from 0.52 to 1.33 um, and signoff drc and abutment pass on it, against itself and every other cell in every flip.
    * - 12
      - With the NWell edge at 1.26 um, a 0.74 um NMOS ended its poly 0.03 um inside the cell, 0.06 um from the poly of the mirrored row (Gat.b is 0.18 um).
      - low
@@ -139,7 +139,7 @@ A second review of the plan, which is not part of *Design review of the wo plan*
    * - 1
      - Nothing in the tile keeps WE low at power-up, and CLR does not clear a latch while WE is high. If the driver of the write strobe comes up high, the latches are transparent, CLR has no effect, and random bits can assert two selects of a cfgmux4_1.
      - cfglatch_1 is specified for CLR with WE low, and its ``legal`` statement excludes CLR and WE high together. The tile must hold WE low while CLR is high, for example with a cfgmux2_1 whose select is CLR and whose other input is tie_1 LO, and the driver of the strobe must be reset with the latches, because a gate on CLR alone opens again when CLR falls. The user guide states that the strobe must stay low from the falling edge of CLR until the chain is loaded.
-     - The case holds for cfglatch_1: the stretch row clear_with_strobe_high of the latch_clear bench shows Q staying high through CLR while WE is high, on the extracted netlist at typ and slow. The user guide (wo cell library, section Cells) states the rule, and the ``legal`` statement of cfglatch_1 in signoff/wo.toml excludes CLR and WE together. signoff logic passes on cfglatch_1 under that statement at typ and slow. Not built yet: the tile with its gated WE, which takes WE and CLR as ports until cfgmux2_1 and tie_1 exist (``library:block:wo_tile``, ``library:cell:cfgmux2_1``, ``library:cell:tie_1``).
+     - The case holds for cfglatch_1: the stretch row clear_with_strobe_high of the latch_clear bench shows Q staying high through CLR while WE is high, on the extracted netlist at typ and slow. The user guide (wo cell library, section Cells) states the rule, and the ``legal`` statement of cfglatch_1 in signoff/wo.toml excludes CLR and WE together. signoff logic passes on cfglatch_1 under that statement at typ and slow. wo_tile holds the latches' WE low while CLR is high through a cfgmux2_1 whose select is CLR and whose other input is tie_1 LO. The tile test (``make tile``, *Test block wo_tile*, section "Simulation of the tile") simulates the netlist with verilog/wo.v in Icarus Verilog: with the WE port held high from time 0, a clear leaves every latch's Q low, and a write after a clear with WE low loads the chain. The wo_tile_gate_swap fault, which exchanges the gate's two inputs in a copy of the netlist, fails the clear check, and the script fails unless it does. The routed tile holds the gate (signoff routed). Not built yet: cfgpor_1, which drives CLR in the finished tile, and buf_4, which is to drive the gated strobe (``library:block:wo_tile``, ``library:cell:cfgpor_1``, ``library:cell:buf_4``).
    * - 2
      - The latches_cleared row of the power-up bench can pass with CLR not connected to the latches at all. A latch started at 1 while the supply is at 0 V cannot keep the 1, and as the supply rises it may settle at 0 through its own imbalance.
      - The bench must bias each latch towards 1 during the ramp. It must also include a control run with the CLR of the latches tied low, which must end with all four Q high.

@@ -10,6 +10,8 @@ set pairs {
     cfglatch_1  D     Q   combinational   sg13g2_dlhq_1    D     Q   combinational
     cfgmux4_1   A0    Y   combinational   sg13g2_mux4_1    A0    X   combinational
     cfgsff_1    CLK   Q   rising_edge     sg13g2_dfrbpq_1  CLK   Q   rising_edge
+    cfgmux2_1   A0    Y   combinational   sg13g2_mux2_1    A0    X   combinational
+    inv_1       A     Y   combinational   sg13g2_inv_1     A     Y   combinational
 }
 
 # Load in pF, and the slew as the second point of the kit's delay tables

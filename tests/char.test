@@ -364,16 +364,43 @@ test char-group-missing-point {a delay point missing from the results is refused
     wo::liberty::cell_group $tiny $tags $results $grid 4.2336
 } -returnCodes error -result "wo: no rise_delay_ps at slew=0.05 load=0.01"
 
+# Leakage lines of the cell head
+proc leakage_lines {lines} {
+    set lines [lsearch -all -inline -regexp $lines {leakage|value|when}]
+    join [lmap line $lines {string trimright [string trim $line] " \{"}] " | "
+}
+
+test char-leakage-states {each state gets a group with its condition and the cell their mean} -body {
+    leakage_lines [wo::liberty::cell_head two "" {{!A 10.0} {A 30.0}}]
+} -result {cell_leakage_power : 20; | leakage_power () | value : 10; | when : "!A"; | leakage_power () | value : 30; | when : "A";}
+
+test char-leakage-no-input {a cell with no input gives its one state as the cell's leakage alone} -body {
+    leakage_lines [wo::liberty::cell_head tie "" {{"" 32.5}}]
+} -result {cell_leakage_power : 32.5;}
+
+test char-leakage-unconditioned-among-others {a state with no condition next to others is refused} -body {
+    wo::liberty::cell_head odd "" {{!A 10.0} {"" 30.0}}
+} -returnCodes error -result "wo: cell odd has a leakage state with no condition among others"
+
 test char-figure {numbers are written to six significant digits} -body {
     lmap value {0.123456789 136.7 1234567.89 -0.0} {wo::liberty::figure $value}
 } -result {0.123457 136.7 1.23457e+06 0}
 
-# Count transients against the ceiling
-foreach name {cfglatch_1 cfgmux4_1 cfgsff_1} {
+# Count transients against the ceiling, and the decks of the small cells
+# against their allowance of 300 a deck
+foreach name {cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1} {
     test char-count-$name "the deck of $name stays under the ceiling" -body {
         set count [wo::char::count [wo::char::spec $name] [wo::char::grid [wo::char::kit_liberty typ]]]
         puts "  $name: $count transients at most, ceiling $wo::char::ceiling"
         expr {$count <= $wo::char::ceiling}
+    } -result 1
+}
+
+foreach name {cfgmux2_1 inv_1 tie_1} {
+    test char-allowance-$name "the deck of $name runs at most 300 transients" -body {
+        set count [wo::char::count [wo::char::spec $name] [wo::char::grid [wo::char::kit_liberty typ]]]
+        puts "  $name: $count transients at most, allowance 300"
+        expr {$count <= 300}
     } -result 1
 }
 
@@ -485,7 +512,7 @@ test char-sides-pair-full {a select taken at both levels of its data input misse
     side_coverage [wo::char::spec pair $char] {A S SN}
 } -result {}
 
-foreach name {cfglatch_1 cfgmux4_1 cfgsff_1} {
+foreach name {cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1} {
     test char-sides-$name "each capacitance of $name is taken at every legal level of the other inputs" -body {
         set inputs [lmap item [wo::cell::ports $name] {
             lassign $item port direction
@@ -507,7 +534,7 @@ test char-legal-as-signoff {each cell's legal statement is the one in signoff/wo
         lappend found $name
     }
     lsort $found
-} -result {cfglatch_1 cfgmux4_1}
+} -result {cfglatch_1 cfgmux2_1 cfgmux4_1}
 
 # Write the largest capacitance of the side states
 set pair [wo::char::spec pair $char]

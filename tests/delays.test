@@ -61,6 +61,14 @@ test delays-missing-wo-cell {a wo Liberty without the wo cell is refused} -body 
 #     sg13g2_dfrbpq_1 0.350 ns, ratio 0.7714
 #   cfgsff_1 fall (0.18 + 0.28 + 0.22 + 0.32) / 4 = 0.250 ns,
 #     sg13g2_dfrbpq_1 0.320 ns, ratio 0.78125
+#   cfgmux2_1 rise (0.10 + 0.14 + 0.12 + 0.16) / 4 = 0.130 ns,
+#     sg13g2_mux2_1 (0.12 + 0.16) / 2 = 0.140 ns, ratio 0.9286
+#   cfgmux2_1 fall (0.09 + 0.13 + 0.11 + 0.15) / 4 = 0.120 ns,
+#     sg13g2_mux2_1 (0.14 + 0.18) / 2 = 0.160 ns, ratio 0.75
+#   inv_1 rise (0.05 + 0.09 + 0.07 + 0.11) / 4 = 0.080 ns,
+#     sg13g2_inv_1 (0.08 + 0.12) / 2 = 0.100 ns, ratio 0.80
+#   inv_1 fall (0.04 + 0.08 + 0.06 + 0.10) / 4 = 0.070 ns,
+#     sg13g2_inv_1 (0.06 + 0.08) / 2 = 0.070 ns, ratio 1.00
 test delays-hand {the printed table matches the hand calculation} -body {
     set report [exec [info nameofexecutable] $script $wo_lib $kit_lib 2>/dev/null]
     join [lrange [split $report \n] 2 end] \n
@@ -73,7 +81,11 @@ test delays-hand {the printed table matches the hand calculation} -body {
 | cfgmux4_1 | A0 to Y | sg13g2_mux4_1 | A0 to X | rise | 210.0 | 280.0 | 0.75 |
 | cfgmux4_1 | A0 to Y | sg13g2_mux4_1 | A0 to X | fall | 220.0 | 300.0 | 0.73 |
 | cfgsff_1 | CLK to Q | sg13g2_dfrbpq_1 | CLK to Q | rise | 270.0 | 350.0 | 0.77 |
-| cfgsff_1 | CLK to Q | sg13g2_dfrbpq_1 | CLK to Q | fall | 250.0 | 320.0 | 0.78 |}
+| cfgsff_1 | CLK to Q | sg13g2_dfrbpq_1 | CLK to Q | fall | 250.0 | 320.0 | 0.78 |
+| cfgmux2_1 | A0 to Y | sg13g2_mux2_1 | A0 to X | rise | 130.0 | 140.0 | 0.93 |
+| cfgmux2_1 | A0 to Y | sg13g2_mux2_1 | A0 to X | fall | 120.0 | 160.0 | 0.75 |
+| inv_1 | A to Y | sg13g2_inv_1 | A to Y | rise | 80.0 | 100.0 | 0.80 |
+| inv_1 | A to Y | sg13g2_inv_1 | A to Y | fall | 70.0 | 70.0 | 1.00 |}
 
 test delays-header {the report says which command printed it} -body {
     set report [exec [info nameofexecutable] $script $wo_lib $kit_lib 2>/dev/null]

@@ -26,3 +26,17 @@ foreach {check delay} {setup max hold min} {
 report_checks -path_delay max -group_path_count 1 -digits 3
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
+
+# Slew of the gated write strobe at the latches, which the gate drives
+# without a buffer
+set strobe [get_pins bit_*/WE]
+if {[llength $strobe] != 16} {
+    error "found [llength $strobe] latch WE pins, not 16"
+}
+set strobe_slew 0.0
+foreach pin $strobe {
+    set strobe_slew [expr {max($strobe_slew, [get_property $pin slew_max])}]
+}
+puts "we slew [format %.3f $strobe_slew] ns, the worst of the 16 latch WE pins at $corner"
+report_slews -digits 3 we_gate/Y
+report_net -digits 3 [get_full_name [get_nets -of_objects [get_pins we_gate/Y]]]

@@ -211,8 +211,15 @@ proc wo::liberty::cell_head {name area leakages} {
     if {[llength $leakages]} {
         lappend lines "    cell_leakage_power : [wo::liberty::figure [expr {$sum / [llength $leakages]}]];"
     }
+    # A cell with no input has one state, which the cell's leakage gives alone
     foreach leakage $leakages {
         lassign $leakage when value
+        if {$when eq ""} {
+            if {[llength $leakages] > 1} {
+                wo::fail "cell $name has a leakage state with no condition among others"
+            }
+            continue
+        }
         lappend lines "    leakage_power () \{" "      value : [wo::liberty::figure $value];" \
             "      when : \"$when\";" "    \}"
     }

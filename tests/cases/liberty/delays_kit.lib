@@ -108,4 +108,70 @@ library (kit_like_typ) {
       }
     }
   }
+  cell (sg13g2_mux2_1) {
+    area : 18.144;
+    pin (A0) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (A1) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (S) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (X) {
+      direction : output;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.10, 0.14, 0.28", \
+            "0.12, 0.16, 0.30", \
+            "0.16, 0.20, 0.34" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.12, 0.16, 0.30", \
+            "0.14, 0.18, 0.32", \
+            "0.18, 0.22, 0.36" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_inv_1) {
+    area : 5.4432;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.06, 0.10, 0.18", \
+            "0.08, 0.12, 0.20", \
+            "0.12, 0.16, 0.24" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.05, 0.07, 0.14", \
+            "0.06, 0.08, 0.16", \
+            "0.10, 0.12, 0.20" \
+          );
+        }
+      }
+    }
+  }
 }

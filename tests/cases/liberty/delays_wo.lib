@@ -137,4 +137,74 @@ library (wo_like_typ) {
       clocked_on : "CLK";
     }
   }
+  cell (cfgmux2_1) {
+    area : 12.7008;
+    pin (A0) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (A1) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (S) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (SN) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.10, 0.14, 0.30", \
+            "0.12, 0.16, 0.34", \
+            "0.20, 0.24, 0.40" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.09, 0.13, 0.30", \
+            "0.11, 0.15, 0.34", \
+            "0.20, 0.24, 0.40" \
+          );
+        }
+      }
+    }
+  }
+  cell (inv_1) {
+    area : 4.2336;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.05, 0.09, 0.20", \
+            "0.07, 0.11, 0.24", \
+            "0.12, 0.16, 0.30" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.04, 0.08, 0.20", \
+            "0.06, 0.10, 0.24", \
+            "0.12, 0.16, 0.30" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -19,6 +19,9 @@ Pins are listed in the order of the `.SUBCKT` line of each cell's CDL.
 | cfglatch_1 | configuration bit, transparent while WE is high, cleared while CLR is high | D WE CLR Q QN VDD VSS | 13 sites (target at most 16) |
 | cfgmux4_1 | routing multiplexer with one-hot decoded selects, Y = A0&S0 \| A1&S1 \| A2&S2 \| A3&S3 | A0 A1 A2 A3 S0 S1 S2 S3 S0N S1N S2N S3N Y VDD VSS | 18 sites (target at most 22) |
 | cfgsff_1 | shift flip-flop of the configuration chain, Q takes D on the rising edge of CLK | D CLK Q VDD VSS | 15 sites |
+| cfgmux2_1 | multiplexer with a buffered output, Y = A1 while S is high and A0 while SN is high | A0 A1 S SN Y VDD VSS | 9 sites (target at most 10) |
+| inv_1 | inverter, Y = not A | A Y VDD VSS | 3 sites |
+| tie_1 | constant high on HI and constant low on LO | HI LO VDD VSS | 4 sites |
 | tap_1 | NWell tie to VDD and substrate tie to VSS | VDD VSS | 2 sites |
 | fill_1, fill_2, fill_4 | rails and wells only | VDD VSS | 1, 2 and 4 sites |
 
@@ -42,6 +45,20 @@ cfgmux4_1 passes one of four inputs to Y. Each input has a transmission gate ont
 | a pair with Sn equal to SnN, or two Sn high | not allowed |
 
 Two asserted selects short two routing nets through their transmission gates. This happens only while a new configuration is written over an old one, for the length of one write strobe, because every latch is cleared at power-up.
+
+cfgmux2_1 has one transmission gate for each input onto a shared node, A1's opened by S on its NMOS and SN on its PMOS and A0's the other way round, and two inverters in series drive Y from that node. S and SN must be complementary (`legal` is `S ^ SN` in signoff/wo.toml), and then exactly one gate conducts, so the cell needs no pull-down. The buffered output lets it drive a routing wire or the write strobe of a row of latches.
+
+| S | SN | Y |
+|---|---|---|
+| 0 | 1 | A0 |
+| 1 | 0 | A1 |
+| equal | equal | not allowed |
+
+inv_1 is a single inverter with an NMOS of 0.68 um and a PMOS of 1.10 um, the widest that one common-gate column of the row holds. tie_1 drives HI and LO from devices whose gates sit on two inner nodes, hi_gate and lo_gate, which a cross-coupled pair holds at the rails, so no gate of the cell is tied straight to a rail. Use it wherever an input must be held at a constant level.
+
+### Write strobe
+
+A latch whose WE is high ignores CLR. The write strobe of every cfglatch_1 must therefore be held low for as long as CLR is high, which the test block does with a cfgmux2_1 whose S is CLR, whose SN is CLR through an inv_1, whose A0 is the strobe and whose A1 is the LO of a tie_1. That gate opens again as soon as CLR falls, so the driver of the strobe must be reset by the same CLR and must keep the strobe low until the configuration chain has been loaded. doc/block.md shows the gate in the tile and the test that simulates it.
 
 cfgsff_1 is a master-slave flip-flop with transmission gates and clocked feedback. Two inverters make the inverse clock cn and the buffered clock cp inside the cell, and an output inverter drives Q from the slave's storage node. It has no clear, because its content is shifted out before any write. A chain of cfgsff_1 holds without hold buffers: Q of one stage may drive D of the next through abutment, and the chain still shifts correctly when the clock of the second stage is up to 185 ps late at typ and 305 ps at slow (the sff_chain bench in `signoff run signoff/wo.toml`, against a specification of at least 50 ps).
 
@@ -109,7 +126,7 @@ The delay and transition medians are within their limit. The leakage state !A&Y 
 
 ## Test block
 
-`make block` places and routes wo_tile, a block of 16 cfgsff_1, 16 cfglatch_1 and 4 cfgmux4_1 with taps and fill, in OpenROAD-flow-scripts with the project's platform wo-sg13g2 (block/platform/wo-sg13g2). It reads the views that `make` built and leaves build/block/6_final.odb and build/block/6_final.gds, which signoff's routed check judges: the block uses every row cell as it is drawn, and its GDS is clean in the kit's DRC and matches in LVS. It also times the routed chain with OpenSTA at typ and slow. doc/block.md describes the tile, the platform, the flow steps that cannot run before the library has buffers, and the results.
+`make block` places and routes wo_tile, a block of 16 cfgsff_1, 16 cfglatch_1, 4 cfgmux4_1 and the write-strobe gate (cfgmux2_1, inv_1 and tie_1) with taps and fill, in OpenROAD-flow-scripts with the project's platform wo-sg13g2 (block/platform/wo-sg13g2). It reads the views that `make` built and leaves build/block/6_final.odb and build/block/6_final.gds, which signoff's routed check judges: the block uses every row cell as it is drawn, and its GDS is clean in the kit's DRC and matches in LVS. It also times the routed chain with OpenSTA at typ and slow. doc/block.md describes the tile, the platform, the flow steps that cannot run before the library has buffers, and the results.
 
 ## Requirements
 
@@ -127,8 +144,9 @@ The project uses these tools where they are installed and copies none of their f
 | OpenROAD | 26Q2 | /usr/local/bin/openroad | the routed test block, with OpenSTA (/usr/local/bin/sta) |
 | OpenROAD-flow-scripts | | $FLOW_HOME (/opt/orfs/flow) | the flow of the routed test block and the kit's platform files it reads |
 | signoff | | /usr/local/bin/signoff | sign-off (`signoff help`) |
+| Icarus Verilog | 13.0 | /usr/local/bin/iverilog and vvp | the tile test (`make tile`) |
 
-The CI script also needs python3, yosys, git and timeout, and it installs tcllib from Debian's packages when tclsh cannot load it.
+The CI script also needs python3, yosys, git, timeout and patch. It installs tcllib from Debian's packages when tclsh cannot load it, and Debian's iverilog when iverilog or vvp is missing.
 
 Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It is not a sign-off.
 
@@ -263,12 +281,15 @@ Everything that is not built or not met yet is listed in signoff/pending, one ro
 | cfglatch_1 | 13 sites, 6.24 x 2.94 um, 18.3456 um2, 59.5% of sg13g2_dlhq_1 (target at most 75%) | `make views`, the area report |
 | cfgmux4_1 | 18 sites, 8.64 x 2.94 um, 25.4016 um2, 66.7% of sg13g2_mux4_1 (target at most 85%) | the same |
 | cfgsff_1 | 15 sites, 7.20 x 2.94 um, 21.168 um2, 43.2% of sg13g2_dfrbpq_1 (no target) | the same |
+| cfgmux2_1 | 9 sites, 4.32 x 2.94 um, 12.7008 um2, 70.0% of sg13g2_mux2_1 (target at most 85%) | the same |
+| inv_1 | 3 sites, 1.44 x 2.94 um, 4.2336 um2, 77.8% of sg13g2_inv_1 (no target) | the same |
+| tie_1 | 4 sites, 1.92 x 2.94 um, 5.6448 um2, 38.9% of sg13g2_tiehi and sg13g2_tielo together (no target) | the same |
 | late clock that a cfgsff_1 chain tolerates | 185 ps at typ, 305 ps at slow | `signoff run signoff/wo.toml`, figure sff_chain.skew_ps |
 | tap pitch | 84 sites clean, 85 sites LU.a | `make study` |
-| transients per deck | cfglatch_1 757 at typ and 754 at slow, cfgmux4_1 880, cfgsff_1 510 and 507 (counted at most 1,185, 880 and 930, ceiling 1,300) | `make char` on 2026-12-20 |
-| wo_tile, routed | 219 instances, core 39.84 x 38.22 um at 54% utilisation, DRC clean and LVS matched; chain hold slack 0.202 ns at typ and 0.309 ns at slow with no hold buffer | `make block` and `signoff run`, doc/block.md |
+| transients per deck | cfglatch_1 757 at typ and 754 at slow, cfgmux4_1 880, cfgsff_1 510 and 507, cfgmux2_1 245, inv_1 52, tie_1 1 (counted at most 1,185, 880, 930, 245, 52 and 1, ceiling 1,300) | `make char` on 2026-12-20 |
+| wo_tile, routed | 220 instances, core 40.32 x 38.22 um at 55% utilisation, DRC clean and LVS matched; chain hold slack 0.203 ns at typ and 0.312 ns at slow with no hold buffer | `make block` and `signoff run`, doc/block.md |
 
-The main delay of each central cell at typ is given below next to the same arc of its nearest kit cell, at the kit's second slew (96.6 ps) and a 10 fF load, interpolated in each table. The table is the output of `tclsh scripts/delays.tcl lib/wo_typ_1p20V_25C.lib` with the kit's typ Liberty, for the Liberty that `make char` wrote on 2026-12-20 and that is committed in lib/. Its delay tables are the same as those of the run of 2026-12-19.
+The main delay of each cell with an arc at typ is given below next to the same arc of its nearest kit cell, at the kit's second slew (96.6 ps) and a 10 fF load, interpolated in each table. The table is the output of `tclsh scripts/delays.tcl lib/wo_typ_1p20V_25C.lib` with the kit's typ Liberty, for the Liberty that `make char` wrote on 2026-12-20 and that is committed in lib/.
 
 | Cell | Arc | Kit cell | Edge | wo (ps) | Kit (ps) | wo/kit |
 |---|---|---|---|---|---|---|
@@ -278,7 +299,11 @@ The main delay of each central cell at typ is given below next to the same arc o
 | cfgmux4_1 | A0 to Y | sg13g2_mux4_1 (A0 to X) | fall | 140.9 | 223.9 | 0.63 |
 | cfgsff_1 | CLK to Q | sg13g2_dfrbpq_1 | rise | 283.8 | 220.3 | 1.29 |
 | cfgsff_1 | CLK to Q | sg13g2_dfrbpq_1 | fall | 233.8 | 213.9 | 1.09 |
+| cfgmux2_1 | A0 to Y | sg13g2_mux2_1 (A0 to X) | rise | 135.1 | 140.8 | 0.96 |
+| cfgmux2_1 | A0 to Y | sg13g2_mux2_1 (A0 to X) | fall | 134.4 | 159.1 | 0.84 |
+| inv_1 | A to Y | sg13g2_inv_1 | rise | 69.9 | 75.0 | 0.93 |
+| inv_1 | A to Y | sg13g2_inv_1 | fall | 67.2 | 71.1 | 0.94 |
 
-cfgsff_1 is slower than the kit's flip-flop because every device in it is 0.42 or 0.52 um wide, which keeps it at 15 sites. The full comparison of delay, slew, capacitance, leakage and energy with the kit's cells is not written yet (`library:report:compare`).
+cfgsff_1 is slower than the kit's flip-flop because every device in it is 0.42 or 0.52 um wide, which keeps it at 15 sites. inv_1's devices (0.68 and 1.10 um) are narrower than those of sg13g2_inv_1 (0.74 and 1.12 um), because a common-gate column of the row holds no wider NMOS, and its lead over the kit's table comes from the two characterisations rather than from the devices. The kit's inverter as `make reference` characterises it gives 70.2 ps rise and 64.7 ps fall at the same point, so against that run inv_1 is 0.4% faster in rise and 3.9% slower in fall. The full comparison of delay, slew, capacitance, leakage and energy with the kit's cells is not written yet (`library:report:compare`).
 
-doc/area.md holds the whole area report. cfglatch_1 has 16 transistors in 13 sites, against the plan's aim of 12. Its diffusion is broken three times (after the strobe inverter, after the clocked NOR and before the Q inverter), and each break costs about one site. cfgmux4_1 has 16 transistors in 18 sites, against the plan's aim of 16. Its gates and input straps sit over Metal2 tracks so that every one of its 17 signal pins can be reached, which spreads each transmission-gate chain over four tracks. cfgsff_1 has 22 transistors in 15 sites, against an aim of 20. The time of each step of `make test` is in doc/ci.md.
+doc/area.md holds the whole area report. cfglatch_1 has 16 transistors in 13 sites, against the plan's aim of 12. Its diffusion is broken three times (after the strobe inverter, after the clocked NOR and before the Q inverter), and each break costs about one site. cfgmux4_1 has 16 transistors in 18 sites, against the plan's aim of 16. Its gates and input straps sit over Metal2 tracks so that every one of its 17 signal pins can be reached, which spreads each transmission-gate chain over four tracks. cfgsff_1 has 22 transistors in 15 sites, against an aim of 20. cfgmux2_1 has 8 transistors in 9 sites, against an aim of 8. S meets its two gates in opposite bands (the NMOS of A1's gate and the PMOS of A0's), and SN the other way round, so one of them must leave the band: S runs in poly along the top edge and down a gap left of the gates, and that gap and the four Metal2 tracks of the chain cost the extra site. tie_1 has 4 transistors in 4 sites, against an aim of 3. Its two output devices and the cross-coupled pair that drives their gates need two contacted gates in each band, 1.53 um with the side clearance, and three sites hold one. The time of each step of `make test` is in doc/ci.md.
