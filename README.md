@@ -159,7 +159,7 @@ On a fresh machine you need two commands:
 
 `make` builds every cell into build/. It runs one Magic batch job per cell, which writes build/gds/NAME.gds and build/mag/NAME.mag, and then runs `wo::views` over every cell, which writes build/lef/NAME.lef and build/cdl/NAME.cdl for each cell and the library views build/lef/wo.lef (the `dense7` SITE and every cell) and build/cdl/wo.cdl. `make extract` runs `signoff extract` for the netlists in build/extracted, and `make char` characterises them into build/lib. The last views are the Verilog models build/verilog/wo.v and the area report build/doc/area.md, which compares every cell with its nearest kit cell in the kit's LEF. Each job keeps its log in its own run folder (build/cells/NAME/magic.log, build/views/magic.log and build/char/NAME/CORNER/ngspice.log), and the last lines of a Magic log are printed when a job fails. `make char` runs as many ngspice sessions at a time as the machine has cores, or `JOBS` if you set it.
 
-`make test` runs the tcltest suite (tests/all.tcl), whose tests/magic.test drives `wo` in Magic batch sessions on copies of the project under build/tests/magic, then the build, the reference test on the kit's inverter (`make reference`), `make block` and then `signoff run signoff/wo.toml`, which checks drc, abutment, lvs, pex, lef and original on the built cells, simulates the benches in benches/ on the extracted cells at the typ and slow corners, judges the Liberty and Verilog views against fresh ngspice runs (logic, liberty and arcs), and checks the routed block (routed). signoff writes its report to build/signoff/wo/report.json. A whole run takes minutes.
+`make test` runs the tcltest suite (tests/all.tcl), whose tests/magic.test drives `wo` in Magic batch sessions on copies of the project under build/tests/magic, then the build, the reference test on the kit's inverter (`make reference`), the tile test in Icarus Verilog (`make tile`), `make block` and then `signoff run signoff/wo.toml`, which checks drc, abutment, lvs, pex, lef and original on the built cells, simulates the benches in benches/ on the extracted cells at the typ and slow corners, judges the Liberty and Verilog views against fresh ngspice runs (logic, liberty and arcs), and checks the routed block (routed). signoff writes its report to build/signoff/wo/report.json. A whole run takes minutes.
 
 `make` and `make test` write only under build/. The committed views are changed by exactly one target:
 
@@ -167,7 +167,7 @@ On a fresh machine you need two commands:
 
 It copies build/lef/wo.lef to lef/wo.lef, build/doc/area.md to doc/area.md, the two Liberty files to lib/ and build/verilog/wo.v to verilog/wo.v, and nothing else calls it. After you change a recipe, a schematic or a characterisation, run it and commit the views together with the change, because `signoff run` fails when a committed view differs from the one just built (Liberty figures by more than 1% or 0.5 ps). `make clean` removes build/.
 
-CI runs `bash .ci/run` in a fresh clone. The script checks that every tool and the kit are present, installs tcllib when needed, runs `make test` with a time limit of 55 minutes, and prints the open items at the end. It prints the time of each step and exits with the status of `make test`.
+CI runs `bash .ci/run` in a fresh clone. The script checks that every tool and the kit are present, installs tcllib and Icarus Verilog when needed, runs `make test` with a time limit of 55 minutes, and prints the open items at the end. It prints the time of each step and exits with the status of `make test`.
 
 ## Drawing a cell by hand
 
