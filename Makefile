@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 ROOT := $(CURDIR)
 
-CELLS = tap_1 fill_1 fill_2 fill_4 cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1
+CELLS = tap_1 fill_1 fill_2 fill_4 cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1 buf_1 buf_4
 PHYSICAL = tap_1 fill_1 fill_2 fill_4
 TIMED = $(filter-out $(PHYSICAL),$(CELLS))
 PACKAGE = $(wildcard tcl/wo/*.tcl) templates/dense7.tcl scripts/cell.tcl
@@ -57,8 +57,8 @@ char: extract views-lef
 
 char-cells: $(LIBRARIES)
 
-CHARACTERISER = $(addprefix tcl/wo/,char.tcl char_arcs.tcl char_deck.tcl char_measures.tcl char_output.tcl liberty_write.tcl) \
-	scripts/char.tcl
+CHARACTERISER = $(addprefix tcl/wo/,char.tcl char_arcs.tcl char_deck.tcl char_measures.tcl char_output.tcl liberty_write.tcl \
+	liberty_read.tcl area.tcl) scripts/char.tcl cells/nearest.tcl
 KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 KIT_LIBERTY_typ = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_LIBERTY_slow = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -181,4 +181,52 @@ build/block/6_final.odb: build/lef/wo.lef $(LIBRARIES) $(CELLS:%=build/gds/%.gds
 			sta -no_init -exit block/wo_tile/timing.tcl > build/block/timing_$(corner).rpt 2>&1 \
 			|| { tail -n 20 build/block/timing_$(corner).rpt; echo "block: timing at $(corner) failed"; exit 1; }; \
 		grep '^chain' build/block/timing_$(corner).rpt;)
+	@echo "block: netlist check"; \
+		$(TCLSH) scripts/routed.tcl $(BLOCK_RESULTS)/6_final.odb block/wo_tile/wo_tile.v > build/block/netlist_check.rpt 2>&1 \
+		|| { tail -n 20 build/block/netlist_check.rpt; echo "block: netlist check failed, see build/block/netlist_check.rpt"; exit 1; }; \
+		tail -n 1 build/block/netlist_check.rpt
 	@cp $(BLOCK_RESULTS)/6_final.odb build/block/6_final.odb
+
+# Chain study: 256 cfgsff_1 routed with a clock tree (tree) and without (plain)
+STUDY_CHAIN = $(ROOT)/build/study_chain
+STUDY_CHAIN_STAGES = 256
+STUDY_CHAIN_RUNS = tree plain
+STUDY_CHAIN_ORFS = env -u MAKEFLAGS -u MFLAGS $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	DESIGN_CONFIG=$(ROOT)/studies/chain/config.mk WO_ROOT=$(ROOT)
+
+.PHONY: study-chain
+
+# Each run stops after the final report, which writes 6_final.spef, and
+# streams out no GDS, so it needs no KLayout technology. The views are
+# checked rather than made, so the study never starts a characterisation.
+study-chain: SHELL := /bin/bash
+study-chain:
+	@for view in build/lef/wo.lef $(LIBRARIES) $(CELLS:%=build/gds/%.gds); do \
+		test -f $$view || { echo "study-chain: $$view is missing, run make first"; exit 1; }; \
+	done
+	@rm -rf $(STUDY_CHAIN) && mkdir -p $(STUDY_CHAIN)
+	@$(TCLSH) studies/chain/chain.tcl $(STUDY_CHAIN_STAGES) $(STUDY_CHAIN)/wo_chain.v
+	@set -o pipefail; for run in $(STUDY_CHAIN_RUNS); do \
+		work=$(STUDY_CHAIN)/$$run/work; \
+		logs=$$work/logs/wo-sg13g2/wo_chain/$$run; \
+		results=$$work/results/wo-sg13g2/wo_chain/$$run; \
+		mkdir -p $$work; \
+		echo "study-chain: $$run started $$(date -u '+%Y-%m-%d %H:%M UTC') on $$(git describe --always --dirty)" \
+			| tee $(STUDY_CHAIN)/$$run/run.txt; \
+		start=$$(date +%s); \
+		$(STUDY_CHAIN_ORFS) WORK_HOME=$$work FLOW_VARIANT=$$run $$logs/6_report.log $$results/6_final.sdc 2>&1 \
+			| tee $(STUDY_CHAIN)/$$run/flow.log \
+			| awk -v run=$$run '/^Running [a-z_]+\.tcl, stage /{print "study-chain: " run " " $$NF; fflush()}' \
+			|| { log=$$(ls -t $$logs/*.log | head -n 1); tail -n 30 $$log; \
+				echo "study-chain: the $$run flow failed, see $$log"; exit 1; }; \
+		echo "study-chain: $$run flow took $$(( $$(date +%s) - start )) s" | tee -a $(STUDY_CHAIN)/$$run/run.txt; \
+		$(STUDY_CHAIN_ORFS) WORK_HOME=$$work FLOW_VARIANT=$$run elapsed > $(STUDY_CHAIN)/$$run/elapsed.txt 2>&1; \
+	done
+	@for run in $(STUDY_CHAIN_RUNS); do \
+		results=$(STUDY_CHAIN)/$$run/work/results/wo-sg13g2/wo_chain/$$run; \
+		$(foreach corner,$(CORNERS),report=$(STUDY_CHAIN)/$$run/timing_$(corner).rpt; \
+		WO_RUN=$$run WO_CORNER=$(corner) WO_RESULTS=$$results WO_LIBERTY=$(ROOT)/build/lib/$(LIBRARY_$(corner)).lib \
+			sta -no_init -exit studies/chain/timing.tcl > $$report 2>&1 \
+			|| { tail -n 20 $$report; echo "study-chain: timing of $$run at $(corner) failed"; exit 1; }; \
+		grep '^chain [a-z]* [a-z]* [a-z]' $$report;) \
+	done

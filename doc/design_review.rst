@@ -106,12 +106,12 @@ This review worked cases through cfgpor_1, the flow of wo_tile once the library 
      - With timing-driven placement turned back on, ORFS's ``remove_buffers`` deletes every buffer of the structural netlist, among them the CLR and WE buffers and the routing output buffers. Either buf_4 disappears from the block and routed fails, or clock tree synthesis places a buf_4 in the clock tree and routed passes on a changed design in which cfgpor_1 alone drives CLR.
      - high
      - The structural buffers are set dont-touch before global placement, and a check of the project's own holds the routed netlist to the structural one.
-     - Not built yet: buf_1 and buf_4, clock tree synthesis in wo_tile, the dont-touch settings and the routed-netlist check in ``make block``, with a tcltest case of a netlist that lacks one buffer (``library:cell:buf_1``, ``library:cell:buf_4``, ``library:block:wo_tile``). wo_tile has no buffer today, and its flow runs with timing-driven placement off (*Test block wo_tile*, section "Steps that did not run").
+     - wo_tile has buf_4 on its gated strobe and its clear and buf_1 on its five outputs, and its flow runs clock tree synthesis, design repair, timing repair and timing-driven placement. block/wo_tile/dont_touch.tcl sets the netlist's buffers and multiplexers dont-touch before floorplan, and after the flow ``make block`` compares the routed database with block/wo_tile/wo_tile.v instance by instance and pin by pin (scripts/routed.tcl). tests/routed.test holds a routed netlist that lacks one buffer, which fails. In the routed run every structural instance was present, and the flow added only three clock buffers, a clock dummy load and a port buffer (*Test block wo_tile*, section Results).
    * - 16
      - OpenROAD's timing repair swaps input pins that the Liberty function makes equivalent. In ``Y = A0&S0 | A1&S1 | A2&S2 | A3&S3`` a data pin and its select are such a pair, so the repair of a failing IN to OUT path could put a routing input on the gate of a transmission gate. signoff routed would still pass, because its LVS reference is the routed netlist, which already holds the swap.
      - medium
      - Pin swapping is off (SKIP_PIN_SWAP), the mux instances are dont-touch, and the routed-netlist check compares every instance pin by pin.
-     - Not built yet: SKIP_PIN_SWAP, dont-touch on the mux instances and the routed-netlist check, with a tcltest case of a netlist whose A0 and S0 are exchanged (``library:cell:buf_1``, ``library:cell:buf_4``, ``library:block:wo_tile``). Timing repair does not run in the flow of wo_tile today (SKIP_INCREMENTAL_REPAIR, SKIP_CTS_REPAIR_TIMING and SKIP_LAST_GASP).
+     - The platform sets SKIP_PIN_SWAP, the multiplexers are dont-touch, and the routed-netlist check compares every pin of every structural instance with its root through the buffers that the flow added. tests/routed.test holds a routed netlist whose A0 and S0 of one cfgmux4_1 are exchanged, which fails with both pins named.
    * - 17
      - The comparison of the unit that a fabric repeats counted a chain flip-flop per latch for both libraries, so wo looked 7% smaller than the kit. A fabric writes its latches by frames and shares the chain, and in that form the one-hot unit of wo (98.78 um2) is about as large as the kit's encoded one (99.79 um2).
      - medium
@@ -121,7 +121,7 @@ This review worked cases through cfgpor_1, the flow of wo_tile once the library 
      - The tables of sg13g2_buf_4 run to 1200 fF, while wo used the grid of 1 to 300 fF. In a median over the table, an identical buffer would have looked 1.6 times faster, with output slews 2.2 times shorter.
      - medium
      - Each wo cell is characterised on the index values of its nearest kit cell's own tables.
-     - Not built yet: characterisation on those index values, with a tcltest case of a kit table on another grid, and the comparison report (``library:cell:buf_4``, ``library:report:compare``). Today ``wo::char`` takes one set of index values per corner for every cell, from four templates of the kit's Liberty, TIMING_DELAY_7x7ds1 among them. The tables of sg13g2_dlhq_1, sg13g2_mux4_1 and sg13g2_dfrbpq_1 use the same index values at typ and slow, so the three central cells are on the grids of their kit cells already.
+     - ``wo::char`` reads the delay and slew index values of each cell's nearest kit cell (cells/nearest.tcl) from that cell's own tables, so buf_4 is characterised on the loads of sg13g2_buf_4, 1 fF to 1.2 pF, and every other cell on 1 fF to 300 fF. tests/char.test holds a kit Liberty whose cell has loads of its own, one whose tables disagree (refused) and the check that buf_4 takes the kit's 1.2 pF. Not built yet: the comparison report (``library:report:compare``).
 
 Second review
 -------------

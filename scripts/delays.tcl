@@ -12,6 +12,8 @@ set pairs {
     cfgsff_1    CLK   Q   rising_edge     sg13g2_dfrbpq_1  CLK   Q   rising_edge
     cfgmux2_1   A0    Y   combinational   sg13g2_mux2_1    A0    X   combinational
     inv_1       A     Y   combinational   sg13g2_inv_1     A     Y   combinational
+    buf_1       A     Y   combinational   sg13g2_buf_1     A     X   combinational
+    buf_4       A     Y   combinational   sg13g2_buf_4     A     X   combinational
 }
 
 # Load in pF, and the slew as the second point of the kit's delay tables

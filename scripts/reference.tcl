@@ -70,6 +70,7 @@ if {[catch {
     foreach name [list char.tcl $cell.v] {
         file copy [file join $cases cells $cell $name] [file join $project cells $cell $name]
     }
+    file copy [file join $cases cells nearest.tcl] [file join $project cells nearest.tcl]
     set saved $wo::root
     set wo::root $project
     try {

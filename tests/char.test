@@ -73,6 +73,48 @@ test char-grid-missing {a missing Liberty is refused} -body {
     wo::char::grid [file join $char absent.lib]
 } -returnCodes error -match glob -result "wo: no kit Liberty */char/absent.lib"
 
+# Index values of a cell's nearest kit cell
+test char-cell-grid-own {a kit cell with loads of its own gives them, and the rest stays} -body {
+    set cells [file join $char kit_cells.lib]
+    set result [wo::char::cell_grid [wo::char::grid $cells] $cells wide_4]
+    list [dict get $result delay] [expr {[dict get $result constraint] eq [dict get $grid constraint]}]
+} -result {{index_1 {0.05 0.2} index_2 {0.001 0.1}} 1}
+
+test char-cell-grid-template {a kit cell whose tables take the template's values gives those} -body {
+    set cells [file join $char kit_cells.lib]
+    dict get [wo::char::cell_grid [wo::char::grid $cells] $cells plain_1] delay
+} -result {index_1 {0.05 0.2} index_2 {0.001 0.01}}
+
+test char-cell-grid-no-table {a kit cell without delay tables leaves the template's values} -body {
+    set cells [file join $char kit_cells.lib]
+    dict get [wo::char::cell_grid [wo::char::grid $cells] $cells tie] delay
+} -result {index_1 {0.05 0.2} index_2 {0.001 0.01}}
+
+test char-cell-grid-two-grids {a kit cell whose tables disagree is refused} -body {
+    set cells [file join $char kit_cells.lib]
+    wo::char::cell_grid [wo::char::grid $cells] $cells odd_1
+} -returnCodes error -match glob -result "wo: */kit_cells.lib: the tables of odd_1 do not share one grid"
+
+test char-cell-grid-no-cell {a kit cell that the Liberty lacks is refused} -body {
+    set cells [file join $char kit_cells.lib]
+    wo::char::cell_grid [wo::char::grid $cells] $cells nokit_1
+} -returnCodes error -match glob -result "wo: */kit_cells.lib has no cell nokit_1"
+
+test char-kit-cell-first {a wo cell takes the first of its kit cells} -body {
+    list [wo::char::kit_cell buf_4 {buf_4 {kit sg13g2_buf_4} tie_1 {kit {sg13g2_tiehi sg13g2_tielo}}}] \
+        [wo::char::kit_cell tie_1 {buf_4 {kit sg13g2_buf_4} tie_1 {kit {sg13g2_tiehi sg13g2_tielo}}}]
+} -result {sg13g2_buf_4 sg13g2_tiehi}
+
+test char-kit-cell-none {a wo cell without a kit cell, or without an entry, is refused} -body {
+    list [catch {wo::char::kit_cell tap_1 {tap_1 {kit {}}}} first] $first \
+        [catch {wo::char::kit_cell nosuch {tap_1 {kit {}}}} second] $second
+} -result {1 {wo: cell tap_1 has no nearest kit cell, so it has no kit grid} 1 {wo: cell nosuch has no entry in the table of nearest kit cells}}
+
+test char-buf_4-grid {buf_4 takes the loads of sg13g2_buf_4, up to 1.2 pF} -body {
+    set kit [wo::char::kit_liberty typ]
+    dict get [wo::char::cell_grid [wo::char::grid $kit] $kit [wo::char::kit_cell buf_4]] delay index_2
+} -result {0.001 0.0936 0.156 0.2592 0.432 0.72 1.2}
+
 # Refuse an unknown corner
 test char-corner-unknown {the corner nokit is refused} -body {
     wo::char::corner nokit
@@ -388,7 +430,7 @@ test char-figure {numbers are written to six significant digits} -body {
 
 # Count transients against the ceiling, and the decks of the small cells
 # against their allowance of 300 a deck
-foreach name {cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1} {
+foreach name {cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1 buf_1 buf_4} {
     test char-count-$name "the deck of $name stays under the ceiling" -body {
         set count [wo::char::count [wo::char::spec $name] [wo::char::grid [wo::char::kit_liberty typ]]]
         puts "  $name: $count transients at most, ceiling $wo::char::ceiling"
@@ -396,7 +438,7 @@ foreach name {cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1} {
     } -result 1
 }
 
-foreach name {cfgmux2_1 inv_1 tie_1} {
+foreach name {cfgmux2_1 inv_1 tie_1 buf_1 buf_4} {
     test char-allowance-$name "the deck of $name runs at most 300 transients" -body {
         set count [wo::char::count [wo::char::spec $name] [wo::char::grid [wo::char::kit_liberty typ]]]
         puts "  $name: $count transients at most, allowance 300"
@@ -512,7 +554,7 @@ test char-sides-pair-full {a select taken at both levels of its data input misse
     side_coverage [wo::char::spec pair $char] {A S SN}
 } -result {}
 
-foreach name {cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1} {
+foreach name {cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 buf_1 buf_4} {
     test char-sides-$name "each capacitance of $name is taken at every legal level of the other inputs" -body {
         set inputs [lmap item [wo::cell::ports $name] {
             lassign $item port direction

@@ -69,6 +69,14 @@ test delays-missing-wo-cell {a wo Liberty without the wo cell is refused} -body 
 #     sg13g2_inv_1 (0.08 + 0.12) / 2 = 0.100 ns, ratio 0.80
 #   inv_1 fall (0.04 + 0.08 + 0.06 + 0.10) / 4 = 0.070 ns,
 #     sg13g2_inv_1 (0.06 + 0.08) / 2 = 0.070 ns, ratio 1.00
+#   buf_1 rise (0.08 + 0.12 + 0.10 + 0.14) / 4 = 0.110 ns,
+#     sg13g2_buf_1 (0.10 + 0.14) / 2 = 0.120 ns, ratio 0.9167
+#   buf_1 fall (0.07 + 0.11 + 0.09 + 0.13) / 4 = 0.100 ns,
+#     sg13g2_buf_1 (0.12 + 0.16) / 2 = 0.140 ns, ratio 0.7143
+#   buf_4 rise (0.06 + 0.08 + 0.08 + 0.10) / 4 = 0.080 ns,
+#     sg13g2_buf_4 (0.09 + 0.11) / 2 = 0.100 ns, ratio 0.80
+#   buf_4 fall (0.05 + 0.07 + 0.07 + 0.09) / 4 = 0.070 ns,
+#     sg13g2_buf_4 (0.07 + 0.09) / 2 = 0.080 ns, ratio 0.875
 test delays-hand {the printed table matches the hand calculation} -body {
     set report [exec [info nameofexecutable] $script $wo_lib $kit_lib 2>/dev/null]
     join [lrange [split $report \n] 2 end] \n
@@ -85,7 +93,11 @@ test delays-hand {the printed table matches the hand calculation} -body {
 | cfgmux2_1 | A0 to Y | sg13g2_mux2_1 | A0 to X | rise | 130.0 | 140.0 | 0.93 |
 | cfgmux2_1 | A0 to Y | sg13g2_mux2_1 | A0 to X | fall | 120.0 | 160.0 | 0.75 |
 | inv_1 | A to Y | sg13g2_inv_1 | A to Y | rise | 80.0 | 100.0 | 0.80 |
-| inv_1 | A to Y | sg13g2_inv_1 | A to Y | fall | 70.0 | 70.0 | 1.00 |}
+| inv_1 | A to Y | sg13g2_inv_1 | A to Y | fall | 70.0 | 70.0 | 1.00 |
+| buf_1 | A to Y | sg13g2_buf_1 | A to X | rise | 110.0 | 120.0 | 0.92 |
+| buf_1 | A to Y | sg13g2_buf_1 | A to X | fall | 100.0 | 140.0 | 0.71 |
+| buf_4 | A to Y | sg13g2_buf_4 | A to X | rise | 80.0 | 100.0 | 0.80 |
+| buf_4 | A to Y | sg13g2_buf_4 | A to X | fall | 70.0 | 80.0 | 0.88 |}
 
 test delays-header {the report says which command printed it} -body {
     set report [exec [info nameofexecutable] $script $wo_lib $kit_lib 2>/dev/null]

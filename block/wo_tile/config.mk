@@ -11,3 +11,6 @@ export SDC_FILE = $(WO_ROOT)/block/wo_tile/constraint.sdc
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.6
 export CORE_MARGIN = 2
+
+# The structural instances stay as written
+export PRE_FLOORPLAN_TCL = $(WO_ROOT)/block/wo_tile/dont_touch.tcl

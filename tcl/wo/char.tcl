@@ -113,6 +113,60 @@ proc wo::char::grid {path} {
     return $result
 }
 
+# Grid of one cell: the delay index values of its nearest kit cell's own
+# tables, which differ between kit cells (sg13g2_buf_4's loads run to 1.2 pF),
+# in place of the template's. A kit cell without delay tables, such as a tie
+# cell, leaves the template's values.
+proc wo::char::cell_grid {grid path kit_cell} {
+    set lib [wo::liberty::read $path]
+    if {![dict exists $lib cells $kit_cell]} {
+        wo::fail "$path has no cell $kit_cell"
+    }
+    set found {}
+    dict for {pin entry} [dict get $lib cells $kit_cell pins] {
+        foreach timing [dict get $entry timing] {
+            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                if {![dict exists $timing $name]} {
+                    continue
+                }
+                set table [dict get $timing $name]
+                if {![dict exists $table index_2]} {
+                    wo::fail "$path: cell $kit_cell pin $pin has a $name table without loads"
+                }
+                set slews [lmap value [dict get $table index_1] {expr {$value * [dict get $lib time_ns]}}]
+                set loads [lmap value [dict get $table index_2] {expr {$value * [dict get $lib load_pf]}}]
+                set axes [list $slews $loads]
+                if {[llength $found] && $axes ne $found} {
+                    wo::fail "$path: the tables of $kit_cell do not share one grid"
+                }
+                set found $axes
+            }
+        }
+    }
+    if {![llength $found]} {
+        return $grid
+    }
+    lassign $found slews loads
+    dict set grid delay index_1 $slews
+    dict set grid delay index_2 $loads
+    return $grid
+}
+
+# Nearest kit cell of a wo cell, the first of its entry in cells/nearest.tcl
+proc wo::char::kit_cell {name {table ""}} {
+    if {$table eq ""} {
+        set table [wo::area::table]
+    }
+    if {![dict exists $table $name]} {
+        wo::fail "cell $name has no entry in the table of nearest kit cells"
+    }
+    set kit [dict get $table $name kit]
+    if {![llength $kit]} {
+        wo::fail "cell $name has no nearest kit cell, so it has no kit grid"
+    }
+    lindex $kit 0
+}
+
 # Start-up file that loads the kit's compact models into ngspice
 proc wo::char::spice_init {folder} {
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
@@ -205,7 +259,10 @@ proc wo::char {name args} {
         set netlist [file join $wo::root build extracted $name.spice]
     }
     set folder [file join $wo::root build char $name $corner]
-    set grid [wo::char::grid [wo::char::kit_liberty $corner]]
+    set kit [wo::char::kit_liberty $corner]
+    set kit_cell [wo::char::kit_cell $name]
+    set grid [wo::char::cell_grid [wo::char::grid $kit] $kit $kit_cell]
+    wo::say "$name $corner: loads of $kit_cell, [join [dict get $grid delay index_2] {, }] pF"
 
     lassign [wo::char::deck $name $corner [file normalize $netlist] $grid] text tags cell
     set count [wo::char::within_ceiling $name [wo::char::count $cell $grid]]

@@ -19,16 +19,25 @@ export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
 export FILL_CELLS = fill_4 fill_2 fill_1
 export DONT_USE_CELLS = tap_1 fill_1 fill_2 fill_4
 
-# The library has no buffer, inverter, tie or diode yet
-export SKIP_REPAIR_TIE_FANOUT = 1
+# Buffers for the clock tree, design repair and the ports, and ties
+export MIN_BUF_CELL_AND_PORTS = buf_1 A Y
+export CTS_BUF_LIST = buf_1 buf_4
+export TIEHI_CELL_AND_PORT = tie_1 HI
+export TIELO_CELL_AND_PORT = tie_1 LO
+
+# Timing repair never swaps pins. A multiplexer's data pin and its select
+# are equivalent in its function, and a swap would put a routing input on a
+# transmission gate's gate.
+export SKIP_PIN_SWAP = 1
+
+# The library has no diode, so antenna repair stays off
 export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_LAST_GASP = 1
-export DONT_BUFFER_PORTS = 1
 
-# Pins and routing
+# Pins and routing. The detailed router stops after eight iterations: the
+# tile's own run is clean after two, and a layout that can't be cleaned, such
+# as the wide_followpins fault, would otherwise run all 64.
+export DETAILED_ROUTE_END_ITERATION = 8
 export IO_PLACER_H = Metal3
 export IO_PLACER_V = Metal2
 export MIN_ROUTING_LAYER = Metal2
@@ -41,9 +50,3 @@ export KLAYOUT_TECH_FILE = $(KIT_PLATFORM)/sg13g2.lyt
 export PWR_NETS_VOLTAGES = VDD 1.2
 export GND_NETS_VOLTAGES = VSS 0.0
 export IR_DROP_LAYER = Metal1
-
-# Steps that need a buffer stand down
-export REMOVE_ABC_BUFFERS = 1
-export GPL_TIMING_DRIVEN = 0
-export PRE_RESIZE_TCL = $(PLATFORM_DIR)/no_buffers.tcl
-export PRE_CTS_TCL = $(PLATFORM_DIR)/no_buffers.tcl

@@ -3,7 +3,20 @@
 # Global connections
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+
+# Connect dont-touch instances too. global_connect leaves their supply pins
+# open, and the routed netlist would then lack them.
+set kept {}
+foreach instance [[ord::get_db_block] getInsts] {
+    if {[$instance isDoNotTouch]} {
+        lappend kept $instance
+        $instance setDoNotTouch 0
+    }
+}
 global_connect
+foreach instance $kept {
+    $instance setDoNotTouch 1
+}
 
 # Metal1 followpins as wide as the template's rails, joined to Metal4 straps
 source [file join $::env(PLATFORM_DIR) template.tcl]

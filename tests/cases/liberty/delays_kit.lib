@@ -174,4 +174,62 @@ library (kit_like_typ) {
       }
     }
   }
+  cell (sg13g2_buf_1) {
+    area : 7.2576;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (X) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.08, 0.12, 0.28", \
+            "0.10, 0.14, 0.30", \
+            "0.16, 0.20, 0.34" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.10, 0.14, 0.30", \
+            "0.12, 0.16, 0.32", \
+            "0.18, 0.22, 0.36" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_buf_4) {
+    area : 14.5152;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (X) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.06, 0.08, 0.18", \
+            "0.09, 0.11, 0.20", \
+            "0.12, 0.16, 0.24" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.05, 0.07, 0.14", \
+            "0.07, 0.09, 0.16", \
+            "0.10, 0.12, 0.20" \
+          );
+        }
+      }
+    }
+  }
 }

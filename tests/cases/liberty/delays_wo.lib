@@ -207,4 +207,62 @@ library (wo_like_typ) {
       }
     }
   }
+  cell (buf_1) {
+    area : 5.6448;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.08, 0.12, 0.30", \
+            "0.10, 0.14, 0.34", \
+            "0.20, 0.24, 0.40" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.07, 0.11, 0.30", \
+            "0.09, 0.13, 0.34", \
+            "0.20, 0.24, 0.40" \
+          );
+        }
+      }
+    }
+  }
+  cell (buf_4) {
+    area : 11.2896;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0020;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.06, 0.08, 0.20", \
+            "0.08, 0.10, 0.24", \
+            "0.12, 0.16, 0.30" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.05, 0.07, 0.20", \
+            "0.07, 0.09, 0.24", \
+            "0.12, 0.16, 0.30" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -22,6 +22,8 @@ Pins are listed in the order of the `.SUBCKT` line of each cell's CDL.
 | cfgmux2_1 | multiplexer with a buffered output, Y = A1 while S is high and A0 while SN is high | A0 A1 S SN Y VDD VSS | 9 sites (target at most 10) |
 | inv_1 | inverter, Y = not A | A Y VDD VSS | 3 sites |
 | tie_1 | constant high on HI and constant low on LO | HI LO VDD VSS | 4 sites |
+| buf_1 | buffer, Y = A | A Y VDD VSS | 4 sites |
+| buf_4 | buffer with four times the output stage of buf_1, Y = A | A Y VDD VSS | 8 sites |
 | tap_1 | NWell tie to VDD and substrate tie to VSS | VDD VSS | 2 sites |
 | fill_1, fill_2, fill_4 | rails and wells only | VDD VSS | 1, 2 and 4 sites |
 
@@ -56,6 +58,8 @@ cfgmux2_1 has one transmission gate for each input onto a shared node, A1's open
 
 inv_1 is a single inverter with an NMOS of 0.68 um and a PMOS of 1.10 um, the widest that one common-gate column of the row holds. tie_1 drives HI and LO from devices whose gates sit on two inner nodes, hi_gate and lo_gate, which a cross-coupled pair holds at the rails, so no gate of the cell is tied straight to a rail. Use it wherever an input must be held at a constant level.
 
+buf_1 and buf_4 are two inverter stages. buf_1's output stage is the widest single column of the row (0.68 and 1.10 um), and its input stage (0.42 and 0.64 um) keeps its PMOS short, so that the contact of A fits above it under the VDD rail. buf_4's output stage is four such fingers, four times its input stage. They drive routing wires, the clock tree of the configuration chain and the strobe and clear nets of a row of latches, and the routing flow uses them for clock tree synthesis and design repair.
+
 ### Write strobe
 
 A latch whose WE is high ignores CLR. The write strobe of every cfglatch_1 must therefore be held low for as long as CLR is high, which the test block does with a cfgmux2_1 whose S is CLR, whose SN is CLR through an inv_1, whose A0 is the strobe and whose A1 is the LO of a tie_1. That gate opens again as soon as CLR falls, so the driver of the strobe must be reset by the same CLR and must keep the strobe low until the configuration chain has been loaded. doc/block.md shows the gate in the tile and the test that simulates it.
@@ -71,7 +75,7 @@ The timing views come from ngspice runs of the netlist that `signoff extract` wr
 | typ | mos_tt, res_typ | 1.20 V | 25 C | lib/wo_typ_1p20V_25C.lib |
 | slow | mos_ss, res_typ | 1.08 V | 125 C | lib/wo_slow_1p08V_125C.lib |
 
-The index values are read from the kit's Liberty of the same corner and never typed: seven input slews from 18.6 ps to 2.507 ns and seven loads from 1 fF to 300 fF for delay, slew and energy, four slews for setup, hold and pulse width. Delays are taken between the 50% points and slews between 20% and 80%. The input is a straight ramp whose 20 to 80% time is the index value (slew derate 1), as in the kit.
+The index values are read from the kit's Liberty of the same corner and never typed. Each cell takes the seven slews and seven loads of its nearest kit cell's own delay tables (cells/nearest.tcl names that cell): slews from 18.6 ps to 2.507 ns for every cell, and loads from 1 fF to 300 fF, or to 1.2 pF for buf_4, which takes those of sg13g2_buf_4. A kit cell with no delay table (a tie cell) leaves the template's values. Setup, hold and pulse width take four slews from the kit's constraint templates. Delays are taken between the 50% points and slews between 20% and 80%. The input is a straight ramp whose 20 to 80% time is the index value (slew derate 1), as in the kit.
 
 `make char` runs `wo::char` once for each cell and corner, in parallel, and then merges the cell groups into the two Liberty files in build/lib with a header in the form of the kit's (units, thresholds, operating conditions, voltage map and pg_pin groups). The merge puts in each cell's area from build/lef/wo.lef, so a cell group holds no area and a deck runs again only when the cell's extracted netlist, its cells/NAME/char.tcl, the characteriser (the char files and liberty_write.tcl in tcl/wo, and scripts/char.tcl) or the kit's Liberty of that corner changes. A recipe change that leaves the netlist as it was rebuilds the GDS, the LEF and the merged Liberty, and runs no deck. A combinational output takes its function from the `assign` of cells/NAME/NAME.v, and the latch and flip-flop groups are given in cells/NAME/char.tcl. The cells with no logic (tap_1 and the fill cells) are listed with their area only. You can also run one cell from tclsh or from Magic's prompt:
 
@@ -99,7 +103,7 @@ The search of each point after a table's first starts at a seed from the points 
 
 A table may run no more transients than a plain bisection of each of its points to 5 ps would, both bracket ends included (`wo::char::constraint_budget`), and the deck stops with an error beyond that. Each deck's transients are counted from those budgets before it runs and must stay under 1,300 (`wo::char::ceiling`), which tests/char.test checks for every cell.
 
-The Verilog models in verilog/wo.v keep the function of cells/NAME/NAME.v and add a specify block whose delays come from the typ Liberty at the second slew and the second load (96.6 ps and 23.4 fF), and whose setup, hold and pulse widths come from the second slew of the constraint tables (516.4 ps). `make update-views` copies both Liberty files to lib/ and the models to verilog/, where signoff/wo.toml reads them.
+The Verilog models in verilog/wo.v keep the function of cells/NAME/NAME.v and add a specify block whose delays come from the typ Liberty at the second slew and the second load of each cell's own table (96.6 ps and 23.4 fF, or 93.6 fF for buf_4, whose loads are those of sg13g2_buf_4), and whose setup, hold and pulse widths come from the second slew of the constraint tables (516.4 ps). `make update-views` copies both Liberty files to lib/ and the models to verilog/, where signoff/wo.toml reads them.
 
 ### Energy and capacitance against the kit's
 
@@ -126,7 +130,7 @@ The delay and transition medians are within their limit. The leakage state !A&Y 
 
 ## Test block
 
-`make block` places and routes wo_tile, a block of 16 cfgsff_1, 16 cfglatch_1, 4 cfgmux4_1 and the write-strobe gate (cfgmux2_1, inv_1 and tie_1) with taps and fill, in OpenROAD-flow-scripts with the project's platform wo-sg13g2 (block/platform/wo-sg13g2). It reads the views that `make` built and leaves build/block/6_final.odb and build/block/6_final.gds, which signoff's routed check judges: the block uses every row cell as it is drawn, and its GDS is clean in the kit's DRC and matches in LVS. It also times the routed chain with OpenSTA at typ and slow. doc/block.md describes the tile, the platform, the flow steps that cannot run before the library has buffers, and the results.
+`make block` places and routes wo_tile, a block of 16 cfgsff_1, 16 cfglatch_1, 4 cfgmux4_1, the write-strobe gate (cfgmux2_1, inv_1 and tie_1) and buffers on the strobe, the clear and the outputs, with taps and fill, in OpenROAD-flow-scripts with the project's platform wo-sg13g2 (block/platform/wo-sg13g2). It reads the views that `make` built and leaves build/block/6_final.odb and build/block/6_final.gds, which signoff's routed check judges: the block uses every row cell as it is drawn, and its GDS is clean in the kit's DRC and matches in LVS. Every step of the flow runs except antenna repair, which needs a diode cell: clock tree synthesis and design repair with buf_1 and buf_4, timing repair with pin swapping off, port buffering and tie insertion with tie_1. The netlist's buffers and multiplexers are dont-touch, and after the flow `make block` holds the routed database to the netlist instance by instance and pin by pin (scripts/routed.tcl). It also times the routed tile with OpenSTA at typ and slow. doc/block.md describes the tile, the platform, the flow steps and the results.
 
 ## Requirements
 
@@ -284,10 +288,12 @@ Everything that is not built or not met yet is listed in signoff/pending, one ro
 | cfgmux2_1 | 9 sites, 4.32 x 2.94 um, 12.7008 um2, 70.0% of sg13g2_mux2_1 (target at most 85%) | the same |
 | inv_1 | 3 sites, 1.44 x 2.94 um, 4.2336 um2, 77.8% of sg13g2_inv_1 (no target) | the same |
 | tie_1 | 4 sites, 1.92 x 2.94 um, 5.6448 um2, 38.9% of sg13g2_tiehi and sg13g2_tielo together (no target) | the same |
+| buf_1 | 4 sites, 1.92 x 2.94 um, 5.6448 um2, 77.8% of sg13g2_buf_1 (no target) | the same |
+| buf_4 | 8 sites, 3.84 x 2.94 um, 11.2896 um2, 77.8% of sg13g2_buf_4 (no target) | the same |
 | late clock that a cfgsff_1 chain tolerates | 185 ps at typ, 305 ps at slow | `signoff run signoff/wo.toml`, figure sff_chain.skew_ps |
 | tap pitch | 84 sites clean, 85 sites LU.a | `make study` |
-| transients per deck | cfglatch_1 757 at typ and 754 at slow, cfgmux4_1 880, cfgsff_1 510 and 507, cfgmux2_1 245, inv_1 52, tie_1 1 (counted at most 1,185, 880, 930, 245, 52 and 1, ceiling 1,300) | `make char` on 2026-12-20 |
-| wo_tile, routed | 220 instances, core 40.32 x 38.22 um at 55% utilisation, DRC clean and LVS matched; chain hold slack 0.203 ns at typ and 0.312 ns at slow with no hold buffer | `make block` and `signoff run`, doc/block.md |
+| transients per deck | cfglatch_1 757 at typ and 754 at slow, cfgmux4_1 880, cfgsff_1 510 and 507, cfgmux2_1 245, inv_1 52, tie_1 1, buf_1 52, buf_4 52 (counted at most 1,185, 880, 930, 245, 52, 1, 52 and 52, ceiling 1,300) | `make char` on 2026-12-20 |
+| wo_tile, routed | 252 instances, core 41.76 x 41.16 um at 57% utilisation, DRC clean and LVS matched; chain hold slack 0.190 ns at typ and 0.305 ns at slow through a clock tree of three buf_4, with 0.003 ns of skew at typ and no hold buffer | `make block` and `signoff run`, doc/block.md |
 
 The main delay of each cell with an arc at typ is given below next to the same arc of its nearest kit cell, at the kit's second slew (96.6 ps) and a 10 fF load, interpolated in each table. The table is the output of `tclsh scripts/delays.tcl lib/wo_typ_1p20V_25C.lib` with the kit's typ Liberty, for the Liberty that `make char` wrote on 2026-12-20 and that is committed in lib/.
 
@@ -303,7 +309,11 @@ The main delay of each cell with an arc at typ is given below next to the same a
 | cfgmux2_1 | A0 to Y | sg13g2_mux2_1 (A0 to X) | fall | 134.4 | 159.1 | 0.84 |
 | inv_1 | A to Y | sg13g2_inv_1 | rise | 69.9 | 75.0 | 0.93 |
 | inv_1 | A to Y | sg13g2_inv_1 | fall | 67.2 | 71.1 | 0.94 |
+| buf_1 | A to Y | sg13g2_buf_1 (A to X) | rise | 105.0 | 109.6 | 0.96 |
+| buf_1 | A to Y | sg13g2_buf_1 (A to X) | fall | 106.1 | 108.2 | 0.98 |
+| buf_4 | A to Y | sg13g2_buf_4 (A to X) | rise | 101.9 | 120.0 | 0.85 |
+| buf_4 | A to Y | sg13g2_buf_4 (A to X) | fall | 107.2 | 106.2 | 1.01 |
 
 cfgsff_1 is slower than the kit's flip-flop because every device in it is 0.42 or 0.52 um wide, which keeps it at 15 sites. inv_1's devices (0.68 and 1.10 um) are narrower than those of sg13g2_inv_1 (0.74 and 1.12 um), because a common-gate column of the row holds no wider NMOS, and its lead over the kit's table comes from the two characterisations rather than from the devices. The kit's inverter as `make reference` characterises it gives 70.2 ps rise and 64.7 ps fall at the same point, so against that run inv_1 is 0.4% faster in rise and 3.9% slower in fall. The full comparison of delay, slew, capacitance, leakage and energy with the kit's cells is not written yet (`library:report:compare`).
 
-doc/area.md holds the whole area report. cfglatch_1 has 16 transistors in 13 sites, against the plan's aim of 12. Its diffusion is broken three times (after the strobe inverter, after the clocked NOR and before the Q inverter), and each break costs about one site. cfgmux4_1 has 16 transistors in 18 sites, against the plan's aim of 16. Its gates and input straps sit over Metal2 tracks so that every one of its 17 signal pins can be reached, which spreads each transmission-gate chain over four tracks. cfgsff_1 has 22 transistors in 15 sites, against an aim of 20. cfgmux2_1 has 8 transistors in 9 sites, against an aim of 8. S meets its two gates in opposite bands (the NMOS of A1's gate and the PMOS of A0's), and SN the other way round, so one of them must leave the band: S runs in poly along the top edge and down a gap left of the gates, and that gap and the four Metal2 tracks of the chain cost the extra site. tie_1 has 4 transistors in 4 sites, against an aim of 3. Its two output devices and the cross-coupled pair that drives their gates need two contacted gates in each band, 1.53 um with the side clearance, and three sites hold one. The time of each step of `make test` is in doc/ci.md.
+doc/area.md holds the whole area report. cfglatch_1 has 16 transistors in 13 sites, against the plan's aim of 12. Its diffusion is broken three times (after the strobe inverter, after the clocked NOR and before the Q inverter), and each break costs about one site. cfgmux4_1 has 16 transistors in 18 sites, against the plan's aim of 16. Its gates and input straps sit over Metal2 tracks so that every one of its 17 signal pins can be reached, which spreads each transmission-gate chain over four tracks. cfgsff_1 has 22 transistors in 15 sites, against an aim of 20. buf_1 takes the plan's 4 sites. buf_4 has 8 sites against an aim of 7, because its input stage keeps its own Activ, so that A's pin can land in the band, and the net between the stages needs a contact in the gap before the four fingers. cfgmux2_1 has 8 transistors in 9 sites, against an aim of 8. S meets its two gates in opposite bands (the NMOS of A1's gate and the PMOS of A0's), and SN the other way round, so one of them must leave the band: S runs in poly along the top edge and down a gap left of the gates, and that gap and the four Metal2 tracks of the chain cost the extra site. tie_1 has 4 transistors in 4 sites, against an aim of 3. Its two output devices and the cross-coupled pair that drives their gates need two contacted gates in each band, 1.53 um with the side clearance, and three sites hold one. The time of each step of `make test` is in doc/ci.md.

@@ -6,6 +6,8 @@ The table compares every drawn wo cell with its nearest cell of the kit's sg13g2
 
 | Cell | Sites | Width x height (um) | Area (um2) | Kit cell | Kit width x height (um) | Kit area (um2) | Ratio | Target | Met |
 |---|---|---|---|---|---|---|---|---|---|
+| buf_1 | 4 | 1.92 x 2.94 | 5.6448 | sg13g2_buf_1 | 1.92 x 3.78 | 7.2576 | 77.8% | none |  |
+| buf_4 | 8 | 3.84 x 2.94 | 11.2896 | sg13g2_buf_4 | 3.84 x 3.78 | 14.5152 | 77.8% | none |  |
 | cfglatch_1 | 13 | 6.24 x 2.94 | 18.3456 | sg13g2_dlhq_1 | 8.16 x 3.78 | 30.8448 | 59.5% | at most 75% (23.1336 um2) | yes |
 | cfgmux2_1 | 9 | 4.32 x 2.94 | 12.7008 | sg13g2_mux2_1 | 4.80 x 3.78 | 18.1440 | 70.0% | at most 85% (15.4224 um2) | yes |
 | cfgmux4_1 | 18 | 8.64 x 2.94 | 25.4016 | sg13g2_mux4_1 | 10.08 x 3.78 | 38.1024 | 66.7% | at most 85% (32.38704 um2) | yes |

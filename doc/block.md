@@ -1,20 +1,20 @@
 # Test block wo_tile
 
-wo_tile is the block in which the library is placed and routed. A chain of 16 cfgsff_1 shifts CFG_IN to CFG_OUT on the rising edge of CLK. Sixteen cfglatch_1 copy the chain while the write strobe WE is high and are cleared while CLR is high. Their Q and QN drive the select pairs of four cfgmux4_1, four latches per multiplexer, and the multiplexers route eight tile inputs to four tile outputs. A gate holds the latches' strobe low for as long as CLR is high. The netlist is hand-written structural Verilog in block/wo_tile/wo_tile.v, and block/wo_tile/constraint.sdc holds its timing.
+wo_tile is the block in which the library is placed and routed. A chain of 16 cfgsff_1 shifts CFG_IN to CFG_OUT on the rising edge of CLK. Sixteen cfglatch_1 copy the chain while the write strobe WE is high and are cleared while CLR is high. Their Q and QN drive the select pairs of four cfgmux4_1, four latches per multiplexer, and the multiplexers route eight tile inputs to four tile outputs. A gate holds the latches' strobe low for as long as CLR is high, and buffers drive the strobe, the clear and the tile's outputs. The netlist is hand-written structural Verilog in block/wo_tile/wo_tile.v, and block/wo_tile/constraint.sdc holds its timing.
 
 | Port | Direction | Function |
 |---|---|---|
 | CLK | input | clock of the configuration chain |
 | CFG_IN | input | serial configuration data into shift_0 |
-| CFG_OUT | output | serial data out of shift_15, also the D of bit_15 |
+| CFG_OUT | output | serial data out of shift_15 through cfg_buffer, whose input is also the D of bit_15 |
 | WE | input | write strobe of the select latches, passed to them while CLR is low |
 | CLR | input | clear of the select latches, which also holds their strobe low |
 | IN[7:0] | input | routing inputs. Multiplexer route_j takes IN[2j] to IN[2j+3], modulo 8 |
-| OUT[3:0] | output | routing outputs, OUT[j] from route_j |
+| OUT[3:0] | output | routing outputs, OUT[j] from route_j through out_buffer_j |
 
 Latch bit_i takes the Q of shift_i, and route_j takes its selects S0 to S3 (and S0N to S3N) from bit_4j to bit_4j+3.
 
-A latch whose WE is high ignores CLR, and two of its multiplexer's selects can then be asserted together. The latches therefore take their strobe from the gate we_gate, a cfgmux2_1 whose S is CLR and whose SN is CLR inverted by the inv_1 clr_inverter. It passes the WE port (A0) while CLR is low and the LO output of the tie_1 tie (A1) while CLR is high, and its output net we_gated drives the WE pins of all 16 latches. The HI output of tie is left open. Until buf_4 exists, the gate drives the 16 WE pins itself, and at slow OpenSTA gives a slew of 0.585 ns at those pins (the `we slew` line of build/block/timing_slow.rpt, from the run under Results).
+A latch whose WE is high ignores CLR, and two of its multiplexer's selects can then be asserted together. The latches therefore take their strobe from the gate we_gate, a cfgmux2_1 whose S is CLR and whose SN is CLR inverted by the inv_1 clr_inverter. It passes the WE port (A0) while CLR is low and the LO output of the tie_1 tie (A1) while CLR is high. The HI output of tie is left open. The buf_4 we_buffer drives the gated strobe to the WE pins of all 16 latches, and the buf_4 clr_buffer drives CLR to their CLR pins. Each cfgmux4_1 drives its tile output through a buf_1, and so does shift_15.
 
 The gate holds the strobe low only while CLR is high. You must still reset the driver of WE together with the latches and keep WE low from the falling edge of CLR until the configuration chain has been loaded, because the gate passes a WE that is still high as soon as CLR falls.
 
@@ -46,48 +46,58 @@ The platform reads the kit's technology LEF from $PDK_ROOT, and the wire parasit
 | taps | tapcell.tcl | tap_1 at both ends of every row and in a checkerboard whose taps in one row stay within `tap_sites` (84 sites) of the template. Without the end taps, a PMOS at the end of a row lacks its NWell enclosure (NW.c) |
 | power | pdn.tcl | Metal1 followpins as wide as the template's rails (0.26 um), joined to Metal4 straps 1.0 um wide every 12 um, which carry the VDD and VSS pins |
 | fill | config.mk | fill_4, fill_2 and fill_1 as FILL_CELLS |
-| steps that need a buffer | no_buffers.tcl | stands in for design repair and clock tree synthesis |
+| buffers and ties | config.mk | buf_1 and buf_4 for the clock tree (CTS_BUF_LIST), buf_1 as the least buffer (MIN_BUF_CELL_AND_PORTS), tie_1 HI and LO for ties |
+| pin swapping | config.mk | SKIP_PIN_SWAP, so that timing repair never exchanges a multiplexer's data pin with its select |
 
-## Steps that did not run
+## Flow steps
 
-The library has no buffer or diode yet. The flow is set so that none is needed, and the chain clock is routed as an ordinary net. A 16-flop chain needs no tree, and hold is met by the routed clock net alone. The tile's one tie_1 is placed in the netlist by hand, so tie insertion stays off until the platform names tie_1 for it.
+Every step of the flow runs except antenna repair. The cells that each step may place are these:
 
-| Step | How it is left out | Comes back with |
-|---|---|---|
-| clock tree synthesis (`clock_tree_synthesis`) | replaced before the CTS stage by a message in no_buffers.tcl | buf_1 and buf_4 |
-| design repair after placement (`repair_design`) | replaced before the resize stage by a message in no_buffers.tcl | buf_1 and buf_4 |
-| timing repair in floorplan, after CTS and after global routing | REMOVE_ABC_BUFFERS, SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR, SKIP_LAST_GASP | buf_1 and buf_4 |
-| timing-driven global placement and port buffering | GPL_TIMING_DRIVEN = 0, DONT_BUFFER_PORTS = 1 | buf_1 and buf_4 |
-| tie fanout repair | SKIP_REPAIR_TIE_FANOUT | tie_1 named in the platform |
-| antenna repair | SKIP_ANTENNA_REPAIR, SKIP_ANTENNA_REPAIR_POST_DRT | a diode cell |
+| Step | Cells |
+|---|---|
+| tie fanout repair (floorplan) | tie_1, HI for a constant 1 and LO for a constant 0 |
+| timing repair in floorplan, after CTS and after global routing | buf_1 and buf_4, never on a dont-touch instance, with pin swapping off |
+| timing-driven global placement | buf_1 and buf_4, in its estimate of design repair |
+| port buffering | buf_1 |
+| design repair after placement and after global routing (`repair_design`) | buf_1 and buf_4 |
+| clock tree synthesis | buf_1 and buf_4 |
+| fill and taps | fill_4, fill_2, fill_1 and tap_1 |
 
-The detailed router and the antenna check of the routed run each reported no violation in that run.
+Antenna repair needs a diode cell, which the library does not have, so SKIP_ANTENNA_REPAIR and SKIP_ANTENNA_REPAIR_POST_DRT stay set. The antenna check of the routed run found 0 net and 0 pin violations. The detailed router stops after eight iterations (DETAILED_ROUTE_END_ITERATION in the platform), and the tile was clean after its second. A layout that the router can't clean, such as that of the wide_followpins fault, would otherwise run 64 iterations, and signoff routed judges what is left.
 
-The followpins must stay as wide as the rails. The wide_followpins fault in signoff/wo.toml draws them 0.44 um wide, as the kit's own platform does, and signoff routed then finds 642 M1.b and 5 M1.e violations in the block's GDS (the `signoff run` of 2026-12-20 at 21:40 UTC).
+Two steps could change the tile's own design. ORFS's `remove_buffers` deletes every buffer that is not dont-touch, and timing repair may swap inputs that a cell's function makes equivalent, which in A0&S0 | A1&S1 | A2&S2 | A3&S3 pairs a data pin with its select. block/wo_tile/dont_touch.tcl therefore marks the netlist's buffers and multiplexers dont-touch before floorplan (PRE_FLOORPLAN_TCL in block/wo_tile/config.mk), and the platform sets SKIP_PIN_SWAP. The flip-flops stay free, because clock tree synthesis reconnects their clock pins, and OpenROAD refuses that on a dont-touch instance.
+
+`make block` then holds the routed database to the netlist (scripts/routed.tcl, with tcl/wo/routed.tcl and block/wo_tile/dump_netlist.tcl). OpenROAD writes every instance, pin and port of build/block/work/results/wo-sg13g2/wo_tile/base/6_final.odb to a text dump, and the check compares it with block/wo_tile/wo_tile.v. Every instance of the netlist must be there with its cell, and every input pin must lead back, through the buffers that the flow added, to the same driver, port or constant as in the netlist. The flow may add only buf_1, buf_4, tie_1, tap_1 and the fill cells. A missing instance, a changed cell, a moved pin, a cell the flow must not add, a buffer that leads nowhere, or a dump that can't be written or read fails `make block`, and the report is in build/block/netlist_check.rpt.
+
+The followpins must stay as wide as the rails. The wide_followpins fault in signoff/wo.toml draws them 0.44 um wide, as the kit's own platform does, and signoff routed then finds 724 M1.b and 5 M1.e violations in the block's GDS (the `signoff run` of 2026-12-20 at 22:56 UTC).
 
 ## Results
 
-The figures come from the `make block` run of 2026-12-20 at 21:40 UTC on the tree of the commit that adds the write-strobe gate.
+The figures come from the `make block` run of 2026-12-20 at 22:55 UTC, on the tree of the commit that adds buf_1 and buf_4 to the tile.
 
 | Figure | Value |
 |---|---|
-| die | 45.00 x 45.00 um |
-| core | 40.32 x 38.22 um, 1541.0 um2, 13 rows of 84 sites |
-| utilisation | 55% (849.5 um2 of cells and taps, fill cells not counted) |
-| instances | 220 |
+| die | 46.36 x 46.36 um |
+| core | 41.76 x 41.16 um, 1718.8 um2, 14 rows of 87 sites |
+| utilisation | 57% (982.2 um2 of cells and taps, fill cells not counted) |
+| instances | 252 |
 
-| Cell | Instances |
-|---|---|
-| cfgsff_1 | 16 |
-| cfglatch_1 | 16 |
-| cfgmux4_1 | 4 |
-| cfgmux2_1 | 1 |
-| inv_1 | 1 |
-| tie_1 | 1 |
-| tap_1 | 33 |
-| fill_4 | 108 |
-| fill_2 | 18 |
-| fill_1 | 22 |
+| Cell | Instances | Of them added by the flow |
+|---|---|---|
+| cfgsff_1 | 16 | |
+| cfglatch_1 | 16 | |
+| cfgmux4_1 | 4 | |
+| cfgmux2_1 | 1 | |
+| inv_1 | 1 | |
+| tie_1 | 1 | |
+| buf_4 | 6 | 4: three clock buffers and one clock dummy load |
+| buf_1 | 6 | 1: the port buffer of CFG_IN |
+| tap_1 | 44 | 44 |
+| fill_4 | 114 | 114 |
+| fill_2 | 23 | 23 |
+| fill_1 | 20 | 20 |
+
+Design repair and timing repair found nothing to mend. Port buffering left the ports that reach a dont-touch buffer or multiplexer alone, and CLK went to the clock tree, so only CFG_IN got a port buffer. The netlist check of that run passed: every one of the 46 instances of the netlist was there with its cell, and 140 input pins and 17 ports led back to their drivers in the netlist.
 
 ![Placement of wo_tile](block_placement.png)
 
@@ -95,13 +105,11 @@ The picture is ORFS's final placement image from that run, which `make update-bl
 
 ## Timing
 
-block/wo_tile/timing.tcl runs OpenSTA on the routed netlist with the flow's parasitics (6_final.spef) and the library's Liberty of one corner, with the clock propagated. The SDC clocks the chain at 10 ns with 2 ns of input and output delay at CFG_IN and CFG_OUT, and bounds every path from IN to OUT to 2 ns. WE and CLR are not timed, because nothing in the tile makes them yet. timing.tcl also prints the largest slew at the 16 latch WE pins on a line that begins with `we slew`, followed by OpenSTA's slews at the gate's output and its report of the net.
+block/wo_tile/timing.tcl runs OpenSTA on the routed netlist with the flow's parasitics (6_final.spef) and the library's Liberty of one corner, with the clock propagated through the tree. The SDC clocks the chain at 10 ns with 2 ns of input and output delay at CFG_IN and CFG_OUT, and bounds every path from IN to OUT to 2 ns. WE and CLR are not timed, because nothing in the tile makes them yet. timing.tcl also prints the largest slew at the 16 latch WE and CLR pins, on lines that begin with `we slew` and `clr slew`, and OpenSTA's clock latency and skew reports.
 
-| Corner | Chain setup slack | Chain hold slack | Worst setup slack of the tile |
-|---|---|---|---|
-| typ | 9.675 ns | 0.203 ns | 1.807 ns (IN[4] to OUT[1]) |
-| slow | 9.476 ns | 0.312 ns | 1.708 ns (IN[4] to OUT[1]) |
+| Corner | Chain setup slack | Chain hold slack | Worst setup slack of the tile | Clock insertion delay | Clock skew | Slew at the WE pins | Slew at the CLR pins |
+|---|---|---|---|---|---|---|---|
+| typ | 9.684 ns | 0.190 ns | 1.760 ns (IN[6] to OUT[2]) | 0.185 to 0.187 ns | 0.003 ns | 0.109 ns | 0.062 ns |
+| slow | 9.473 ns | 0.305 ns | 1.631 ns (IN[6] to OUT[2]) | 0.273 to 0.276 ns | 0.004 ns | 0.166 ns | 0.095 ns |
 
-These are the values that OpenSTA printed in build/block/timing_typ.rpt and timing_slow.rpt. The worst chain hold path is shift_10 to shift_11 at typ. Its clock-to-Q delay of 0.311 ns was checked by hand against the cfgsff_1 table in lib/wo_typ_1p20V_25C.lib. At a clock slew of 0.1 ns and the two D pins that shift_10 drives (5.69 fF of cfgsff_1 and 7.42 fF of cfglatch_1), the table gives 0.305 ns, and 0.312 ns with 1 fF more of wire. Hold is met with no hold buffer at both corners.
-
-The gated strobe we_gated carries 91 fF at slow (74 fF of the 16 WE pins and 17 fF of wire). Its slew at the WE pins is 0.388 ns at typ and 0.585 ns at slow for a rising strobe, and 0.456 ns at slow for a falling one.
+These are the values that OpenSTA printed in build/block/timing_typ.rpt and timing_slow.rpt. The insertion delay is the rising clock's network latency to the 16 flip-flops, and the skew the spread of those latencies. The clock tree is two levels of buf_4, one at the root and one for each half of the chain. The worst chain hold path is shift_1 to shift_2 at typ. Its clock-to-Q delay of 0.283 ns was checked by hand against the cfgsff_1 table in lib/wo_typ_1p20V_25C.lib: at the clock slew of 0.040 ns and the 14 fF that OpenSTA gives at shift_1/Q, the table gives 0.285 ns. Hold is met with no hold buffer at both corners.
