@@ -130,7 +130,7 @@ The delay and transition medians are within their limit. The leakage state !A&Y 
 
 ## Test block
 
-`make block` places and routes wo_tile, a block of 16 cfgsff_1, 16 cfglatch_1, 4 cfgmux4_1, the write-strobe gate (cfgmux2_1, inv_1 and tie_1) and buffers on the strobe, the clear and the outputs, with taps and fill, in OpenROAD-flow-scripts with the project's platform wo-sg13g2 (block/platform/wo-sg13g2). It reads the views that `make` built and leaves build/block/6_final.odb and build/block/6_final.gds, which signoff's routed check judges: the block uses every row cell as it is drawn, and its GDS is clean in the kit's DRC and matches in LVS. Every step of the flow runs except antenna repair, which needs a diode cell: clock tree synthesis and design repair with buf_1 and buf_4, timing repair with pin swapping off, port buffering and tie insertion with tie_1. The netlist's buffers and multiplexers are dont-touch, and after the flow `make block` holds the routed database to the netlist instance by instance and pin by pin (scripts/routed.tcl). It also times the routed tile with OpenSTA at typ and slow. doc/block.md describes the tile, the platform, the flow steps and the results.
+`make block` places and routes wo_tile, a block of 16 cfgsff_1, 16 cfglatch_1, 4 cfgmux4_1, the write-strobe gate (cfgmux2_1, inv_1 and tie_1) and buffers on the strobe, the clear and the outputs, with taps and fill, in OpenROAD-flow-scripts with the project's platform wo-sg13g2 (block/platform/wo-sg13g2). It reads the views that `make` built and leaves build/block/6_final.odb and build/block/6_final.gds, which signoff's routed check judges: the block uses every row cell as it is drawn, and its GDS is clean in the kit's DRC and matches in LVS. Every step of the flow runs except antenna repair, which needs a diode cell: clock tree synthesis and design repair with buf_1 and buf_4, timing repair with pin swapping off, port buffering and tie insertion with tie_1. The netlist's buffers and multiplexers are dont-touch, and after the flow `make block` holds the routed database to the netlist instance by instance and pin by pin (scripts/routed.tcl). It also times the routed tile with OpenSTA at typ and slow. doc/block.md describes the tile, the platform, the flow steps and the results. `make study-chain` places and routes a chain of 256 cfgsff_1 with and without a clock tree (studies/chain), outside `make test`.
 
 ## Requirements
 

@@ -113,3 +113,16 @@ block/wo_tile/timing.tcl runs OpenSTA on the routed netlist with the flow's para
 | slow | 9.473 ns | 0.305 ns | 1.631 ns (IN[6] to OUT[2]) | 0.273 to 0.276 ns | 0.004 ns | 0.166 ns | 0.095 ns |
 
 These are the values that OpenSTA printed in build/block/timing_typ.rpt and timing_slow.rpt. The insertion delay is the rising clock's network latency to the 16 flip-flops, and the skew the spread of those latencies. The clock tree is two levels of buf_4, one at the root and one for each half of the chain. The worst chain hold path is shift_1 to shift_2 at typ. Its clock-to-Q delay of 0.283 ns was checked by hand against the cfgsff_1 table in lib/wo_typ_1p20V_25C.lib: at the clock slew of 0.040 ns and the 14 fF that OpenSTA gives at shift_1/Q, the table gives 0.285 ns. Hold is met with no hold buffer at both corners.
+
+## A long chain
+
+A chain of 16 flip-flops holds on its routed clock net alone, and a long one may not. studies/chain places and routes wo_chain, a chain of 256 cfgsff_1 with the same constraints, twice with this platform: once as it is (tree), and once with clock tree synthesis replaced by a message and the repair steps after it left out (plain), so that no hold buffer can be added. `make study-chain` runs both and is not part of `make test`. studies/chain/README.md gives the steps of each run and every figure.
+
+| Run | Corner | Hold slack | Clock latency | Skew |
+|---|---|---|---|---|
+| tree | typ | 0.150 ns | 0.302 to 0.311 ns | -0.005 ns |
+| tree | slow | 0.242 ns | 0.459 to 0.471 ns | 0.007 ns |
+| plain | typ | -0.020 ns, shift_75 to shift_76 | 0.002 to 0.133 ns | -0.122 ns |
+| plain | slow | 0.055 ns | 0.002 to 0.130 ns | -0.119 ns |
+
+The figures come from the `make study-chain` run of 2026-12-20 at 23:01 UTC on commit 1b7dafa. Without a tree, the routed clock net reached shift_76 0.123 ns after shift_75, two stages in neighbouring rows, with a slew of 0.35 ns, and that path failed hold at typ. With the tree, 40 buf_4 and 22 dummy loads kept every latency within 0.01 ns, and no hold buffer was needed.

@@ -52,7 +52,7 @@ The rest of the CTS stage still runs in plain, including its detailed placement.
 
 ## Results
 
-The figures come from the `make study-chain` run started on 2026-12-20 at 22:50 UTC, on commit 007f038 with the working tree's uncommitted changes (`007f038-dirty`), among them the platform that names buf_1 and buf_4.
+The figures come from the `make study-chain` run started on 2026-12-20 at 23:01 UTC, on commit 1b7dafa. The flows took 133 s (tree) and 178 s (plain) on eight cores.
 
 | Run | Corner | Hold slack | Setup slack | Clock latency | Skew | Largest clock slew |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Run tree meets hold at both corners without a hold buffer. CTS built a tree of 4
 
 | Run | Wall time of the flow | Sum of the ORFS stages | Detailed routing |
 |---|---|---|---|
-| tree | 193 s | 149 s | 81 s |
-| plain | 182 s | 140 s | 116 s |
+| tree | 133 s | 93 s | 75 s |
+| plain | 178 s | 138 s | 125 s |
 
-The whole target took 6 min 18 s on eight cores, the four OpenSTA runs less than a second each. The machine was shared with other jobs, and an earlier run of the same flows on the same day took 162 s for tree and 227 s for plain and gave the same databases.
+The four OpenSTA runs took less than a second each. The machine was shared with other jobs, and two earlier runs of the same flows on the same day, before commit 1b7dafa, took 162 and 193 s for tree and 227 and 182 s for plain and gave the same slacks.
