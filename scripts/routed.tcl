@@ -25,26 +25,16 @@ proc say {message} {
     flush stdout
 }
 
-# Path for messages, relative to the repository when inside it
-proc shown {path} {
-    global root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
 if {[catch {
     set started [clock milliseconds]
 
     # Read the structural netlist first, so that a broken one stops before OpenROAD
     set structural [wo::routed::read_netlist $netlist]
-    say "netlist [shown $netlist]: [dict size [dict get $structural instances]] instances,\
+    say "netlist [wo::area::shown $netlist]: [dict size [dict get $structural instances]] instances,\
         [dict size [dict get $structural ports]] port bits"
 
     # Dump the routed netlist
-    say "dump [shown $database] with OpenROAD to [shown $dump]"
+    say "dump [wo::area::shown $database] with OpenROAD to [wo::area::shown $dump]"
     wo::routed::dump $database $dump
     set routed [wo::routed::read_dump $dump]
     say "dump: [dict size [dict get $routed instances]] instances, [dict size [dict get $routed ports]] ports"
@@ -52,7 +42,7 @@ if {[catch {
     # Compare pin by pin
     set masters [dict values [dict map {name instance} [dict get $routed instances] {dict get $instance master}]]
     set used [dict values [dict map {name instance} [dict get $structural instances] {dict get $instance cell}]]
-    set cells [wo::routed::cells [file join $root cells] [concat $used $masters]]
+    set cells [wo::routed::cells [concat $used $masters]]
     set result [wo::routed::compare $structural $routed $cells]
     say "took [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     foreach line [wo::routed::lines $result] {

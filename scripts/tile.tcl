@@ -28,36 +28,15 @@ proc tile::fail {message} {
     return -code error -errorcode {TILE FAIL} $message
 }
 
-# Path for messages, relative to the repository when inside it
-proc tile::shown {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
 # Modules that a Verilog text declares
 proc tile::modules {text} {
     lmap {line name} [regexp -all -inline -line {^\s*module\s+(\w+)} $text] {set name}
 }
 
-# Cell types that a structural netlist instantiates
-proc tile::cells {text} {
-    set found {}
-    foreach {line cell} [regexp -all -inline -line {^\s*(\w+)\s+\w+\s*\(} $text] {
-        if {$cell ni {module macromodule primitive} && $cell ni $found} {
-            lappend found $cell
-        }
-    }
-    lsort $found
-}
-
 # Refuse models that lack a cell of the netlist
-proc tile::need_modules {models text netlist} {
+proc tile::need_modules {models text cells} {
     set declared [modules $text]
-    set missing [lmap cell [cells $netlist] {
+    set missing [lmap cell [lsort -unique $cells] {
         if {$cell in $declared} continue
         set cell
     }]
@@ -112,24 +91,6 @@ proc tile::results {output names} {
     return $ordered
 }
 
-# Run a tool under the wall-clock limit with its output in a log, and give
-# "" or what went wrong
-proc tile::command {log args} {
-    variable limit
-    if {[catch {exec timeout --kill-after=5 $limit {*}$args >& $log} problem options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return $problem
-        }
-        set status [lindex $code 2]
-        if {$status in {124 137}} {
-            return "no end within $limit s"
-        }
-        return "exit status $status"
-    }
-    return ""
-}
-
 # First lines of a log, indented
 proc tile::show_log {log} {
     if {![file isfile $log]} {
@@ -144,24 +105,25 @@ proc tile::show_log {log} {
 # Compile and run the testbench on one netlist, and give its results
 proc tile::simulate {folder models netlist testbench} {
     variable checks
+    variable limit
     file mkdir $folder
     set image [file join $folder tile.vvp]
 
     set log [file join $folder compile.log]
-    set problem [command $log iverilog -o $image -s tile_tb $models $netlist $testbench]
+    set problem [wo::run_limited $limit $log iverilog -o $image -s tile_tb $models $netlist $testbench]
     if {$problem ne ""} {
         show_log $log
-        fail "iverilog could not compile the testbench on [shown $netlist] ($problem), see [shown $log]"
+        fail "iverilog could not compile the testbench on [wo::area::shown $netlist] ($problem), see [wo::area::shown $log]"
     }
 
     set log [file join $folder run.log]
-    set problem [command $log vvp -n $image]
+    set problem [wo::run_limited $limit $log vvp -n $image]
     if {$problem ne ""} {
         show_log $log
-        fail "vvp failed on [shown $netlist] ($problem), see [shown $log]"
+        fail "vvp failed on [wo::area::shown $netlist] ($problem), see [wo::area::shown $log]"
     }
     if {[catch {results [wo::read_file $log] [dict keys $checks]} found]} {
-        fail "$found, see [shown $log]"
+        fail "$found, see [wo::area::shown $log]"
     }
     return $found
 }
@@ -182,6 +144,7 @@ proc tile::report {results {label ""}} {
 proc tile::main {arguments} {
     variable root
     variable caught_by
+    variable limit
 
     # Check the arguments
     if {[llength $arguments] > 1} {
@@ -210,12 +173,15 @@ proc tile::main {arguments} {
         # Read the inputs, before the scratch folder is emptied
         foreach path [list $models $netlist $testbench $fault] {
             if {![file isfile $path]} {
-                fail "no file [shown $path]"
+                fail "no file [wo::area::shown $path]"
             }
         }
         set text [wo::read_file $models]
-        need_modules [shown $models] $text [wo::read_file $netlist]
-        say "models of every cell of wo_tile in [shown $models]"
+        set used [dict values [dict map {name instance} [dict get [wo::routed::read_netlist $netlist] instances] {
+            dict get $instance cell
+        }]]
+        need_modules [wo::area::shown $models] $text $used
+        say "models of every cell of wo_tile in [wo::area::shown $models]"
 
         file delete -force $out
         file mkdir $out
@@ -223,7 +189,7 @@ proc tile::main {arguments} {
         wo::write_file $copy $text
 
         # Simulate the tile
-        say "simulate [shown $netlist] with tests/cases/tile/tile_tb.v"
+        say "simulate [wo::area::shown $netlist] with tests/cases/tile/tile_tb.v"
         set results [simulate [file join $out product] $copy $netlist $testbench]
         report $results
         set failed [dict keys [dict filter $results script {name result} {
@@ -231,18 +197,18 @@ proc tile::main {arguments} {
         }]]
 
         # Simulate the planted copy, which must fail
-        say "simulate a copy with the gate's A0 and A1 exchanged ([shown $fault])"
+        say "simulate a copy with the gate's A0 and A1 exchanged ([wo::area::shown $fault])"
         set folder [file join $out planted]
         file mkdir $folder
         set planted [file join $folder wo_tile.v]
         set log [file join $folder patch.log]
-        set problem [command $log patch -s -o $planted $netlist $fault]
+        set problem [wo::run_limited $limit $log patch -s -o $planted $netlist $fault]
         if {$problem ne ""} {
             show_log $log
-            fail "[shown $fault] does not apply to [shown $netlist] ($problem), see [shown $log]"
+            fail "[wo::area::shown $fault] does not apply to [wo::area::shown $netlist] ($problem), see [wo::area::shown $log]"
         }
         if {[wo::read_file $planted] eq [wo::read_file $netlist]} {
-            fail "[shown $fault] leaves the netlist as it was"
+            fail "[wo::area::shown $fault] leaves the netlist as it was"
         }
         set caught [simulate $folder $copy $planted $testbench]
         report $caught "planted "

@@ -37,9 +37,9 @@ test routed-netlist-read {instances, pins and bus bits of the netlist are read i
         [dict get $structural instances route pins A1] [dict get $structural instances tie pins]
 } -result {small {WE input CLR input D input {IN[3]} input {IN[2]} input {IN[1]} input {IN[0]} input OUT output} {tie strobe latch route} {IN[1]} {HI high LO low}}
 
-test routed-cells {pin directions come from the cell models} -body {
-    dict get [wo::routed::cells [file join $wo::root cells] {cfgmux4_1 tap_1}] cfgmux4_1
-} -result {A0 input A1 input A2 input A3 input S0 input S1 input S2 input S3 input S0N input S1N input S2N input S3N input Y output}
+test routed-cells {pin directions come from the cells' schematics} -body {
+    dict get [wo::routed::cells {cfgmux4_1 tap_1}] cfgmux4_1
+} -result {A0 input A1 input A2 input A3 input S0 input S1 input S2 input S3 input S0N input S1N input S2N input S3N input Y output VDD inout VSS inout}
 
 # Dumps that match
 test routed-equal {a dump equal to the netlist passes} -body {

@@ -44,9 +44,8 @@ test tile-results-no-end {a run without its last line is refused} -body {
 
 # Models against the netlist
 test tile-models-missing {models that lack a cell of the netlist are refused with its name} -body {
-    set netlist "module wo_tile (A, Y);\n  inv_1 first (.A(A), .Y(middle));\n  tie_1 tie (.HI(), .LO(low));\n  inv_1 second (.A(middle), .Y(Y));\nendmodule\n"
     set models "`celldefine\nmodule inv_1 (A, Y);\nendmodule\n"
-    tile::need_modules models.v $models $netlist
+    tile::need_modules models.v $models {inv_1 tie_1 inv_1}
 } -returnCodes error -result "models.v has no module tie_1, which wo_tile instantiates"
 
 cleanupTests

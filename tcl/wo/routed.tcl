@@ -329,40 +329,21 @@ proc wo::routed::read_dump {path} {
     dict create path $path design $design instances $instances ports $ports
 }
 
-# Pin directions of cells from their models in DIRECTORY/NAME/NAME.v. A
-# cell without a model is left out.
-proc wo::routed::cells {directory names} {
+# Pin directions of cells from the *.PININFO lines of their schematics
+proc wo::routed::cells {names} {
+    set directions {I input O output B inout}
     set cells [dict create]
     foreach cell [lsort -unique $names] {
-        if {![file isfile [file join $directory $cell $cell.v]]} {
-            continue
-        }
-        set model [wo::verilog::model $directory $cell]
-        set pins [dict create]
-        foreach line [lrange [dict get $model lines] 0 [dict get $model end]] {
-            if {![regexp {^\s*(input|output|inout)\s+(?:wire\s+)?([^;]*);} $line -> direction names]} {
-                continue
-            }
-            if {[string first \[ $names] >= 0} {
-                wo::fail "[dict get $model path]: bus pins are not supported"
-            }
-            foreach pin [split $names ,] {
-                dict set pins [string trim $pin] $direction
-            }
-        }
-        foreach port [dict get $model ports] {
-            if {![dict exists $pins $port]} {
-                wo::fail "[dict get $model path]: port $port has no direction"
-            }
-        }
-        dict set cells $cell $pins
+        dict set cells $cell [concat {*}[lmap item [wo::cell::ports $cell] {
+            lassign $item port direction
+            list $port [dict get $directions $direction]
+        }]]
     }
     return $cells
 }
 
 # Drivers and input pins of each net of one side. STRUCTURAL names the
-# instances of the structural netlist. Pins of a master without a model have
-# no direction and are never taken as drivers.
+# instances of the structural netlist.
 proc wo::routed::graph {instances ports cells structural} {
     set drivers [dict create]
     set inputs [dict create]
@@ -455,7 +436,7 @@ proc wo::routed::compare {netlist dump cells} {
         set line [dict get $instance line]
         set pins [dict get $instance pins]
         if {![dict exists $cells $cell]} {
-            wo::fail "$path line $line: instance $name is a $cell, a cell without a model"
+            wo::fail "$path line $line: instance $name is a $cell, a cell without a schematic"
         }
         foreach pin [dict keys $pins] {
             if {![dict exists $cells $cell $pin]} {
@@ -667,17 +648,14 @@ proc wo::routed::dump {database dump} {
     set ::env(WO_DATABASE) [file normalize $database]
     set ::env(WO_DUMP) [file normalize $dump]
     try {
-        exec timeout --kill-after=5 $limit openroad -no_init -exit $script >& $log
-    } trap CHILDSTATUS {problem options} {
-        set status [lindex [dict get $options -errorcode] 2]
-        if {$status in {124 137}} {
-            wo::fail "OpenROAD did not dump $database within $limit s, see $log"
-        }
-        set last [lindex [split [string trim [wo::read_file $log]] \n] end]
-        wo::fail "OpenROAD could not dump $database (exit status $status, '$last'), see $log"
+        set problem [wo::run_limited $limit $log openroad -no_init -exit $script]
     } finally {
         unset -nocomplain ::env(WO_DATABASE) ::env(WO_DUMP)
         array set ::env $saved
+    }
+    if {$problem ne ""} {
+        set last [lindex [split [string trim [wo::read_file $log]] \n] end]
+        wo::fail "OpenROAD could not dump $database ($problem, '$last'), see $log"
     }
     if {![file isfile $dump]} {
         wo::fail "OpenROAD wrote no $dump, see $log"

@@ -41,6 +41,23 @@ proc wo::write_file {path text} {
     close $channel
 }
 
+# Run a command under a wall-clock limit with its output in a log, and give
+# "" or what went wrong
+proc wo::run_limited {limit log args} {
+    if {![catch {exec timeout --kill-after=5 $limit {*}$args >& $log} problem options]} {
+        return ""
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        return $problem
+    }
+    set status [lindex $code 2]
+    if {$status in {124 137}} {
+        return "no end within $limit s"
+    }
+    return "exit status $status"
+}
+
 # Value of a dict key, or a default
 proc wo::lookup {values key {default {}}} {
     if {[dict exists $values $key]} {
