@@ -6,10 +6,10 @@ TCLSH ?= tclsh
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 ROOT := $(CURDIR)
 
-CELLS = tap_1 fill_1 fill_2 fill_4 cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1 buf_1 buf_4
+CELLS = tap_1 fill_1 fill_2 fill_4 cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1 buf_1 buf_4 cfgpor_1
 PHYSICAL = tap_1 fill_1 fill_2 fill_4
 TIMED = $(filter-out $(PHYSICAL),$(CELLS))
-PACKAGE = $(wildcard tcl/wo/*.tcl) templates/dense7.tcl scripts/cell.tcl
+PACKAGE = $(wildcard tcl/wo/*.tcl) templates/dense7.tcl scripts/cell.tcl scripts/rhigh_layers.py
 JOBS ?= $(shell nproc)
 
 # Liberty file of each corner
@@ -124,8 +124,12 @@ reference:
 tile:
 	@$(TCLSH) scripts/tile.tcl
 
+# Both configurations run, and either one's failure fails the target
 signoff: all block
-	signoff run signoff/wo.toml
+	@status=0; \
+	signoff run signoff/wo.toml || status=1; \
+	signoff run signoff/cfgpor.toml || status=1; \
+	exit $$status
 
 # Template study: flipped rows and tap pitches through the kit's DRC deck
 STUDY_TAPS = 84 85

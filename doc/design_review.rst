@@ -3,7 +3,7 @@ Design review
 
 The wo cells and their build follow the plan as it was changed after *Design review of the wo plan*. The first part of that review found thirteen ways in which the first plan failed. Its section "Review of the plan's changes for the rest of the core" then worked cases through the parts that are still to be built, and found five more, numbered 14 to 18. The first two tables give each finding with the fix that the plan now carries and with what in this project covers it or will cover it.
 
-This release contains tap_1, fill_1, fill_2, fill_4, cfglatch_1, cfgmux4_1 and cfgsff_1, the dense7 template with its DRC study, the area report against the kit's cells, the Liberty views at typ and slow with the Verilog models, the routed test block wo_tile, and ``signoff run signoff/wo.toml`` with the drc, abutment, lvs, pex, lef, original, routed, logic, liberty and arcs checks on the built cells and the benches of the project. ``wo::template`` holds the row values to the kit's rule table each time it reads a template, and refuses a set that breaks one of its limits. Where the test of a row does not exist yet, the row says so and names the key in signoff/pending that keeps it open.
+This release contains tap_1, fill_1, fill_2, fill_4, cfglatch_1, cfgmux4_1, cfgsff_1, cfgmux2_1, inv_1, tie_1, buf_1, buf_4 and cfgpor_1, the dense7 template with its DRC study, the area report against the kit's cells, the Liberty views at typ and slow with the Verilog models, the routed test block wo_tile, ``signoff run signoff/wo.toml`` with the drc, abutment, lvs, pex, lef, original, routed, logic, liberty and arcs checks on the built cells and the benches of the project, and ``signoff run signoff/cfgpor.toml``, which judges cfgpor_1 at its nine corners. ``wo::template`` holds the row values to the kit's rule table each time it reads a template, and refuses a set that breaks one of its limits. Where the test of a row does not exist yet, the row says so and names the key in signoff/pending that keeps it open.
 
 Findings of the design review
 -----------------------------
@@ -21,7 +21,7 @@ Findings of the design review
      - cfgpor_1 raised CLR, but no cell had a CLR input. The latches powered up at random, and in 11 of the 16 states of four select latches a cfgmux4_1 had two selects asserted, which shorts two routing nets (about 120 uA per mux at typ).
      - high
      - cfglatch_1 has a CLR input that forces Q low and QN high, and CLR reaches every latch through buf_4. cfgsff_1 has no clear, because its content is shifted out before any write.
-     - signoff lvs of cfglatch_1 against its CDL, which has the CLR port and names the storage node ``store``. The cfglatch_1_store_cut fault in signoff/wo.toml, which lvs catches. The latch_clear bench in signoff/wo.toml, whose rows latch_loads, latch_clears and latch_clears_qn hold a clear with WE low on the extracted netlist at typ and slow. signoff logic, liberty and arcs pass on cfglatch_1 at typ and slow, with CLR as the clear of its Liberty latch group and arcs from CLR to Q and QN. Not built yet: the power-up bench with its rows latches_cleared, control_latches_set and powerup_current at the corners of cfgpor_1 (``library:bench:cfgpor_powerup``).
+     - signoff lvs of cfglatch_1 against its CDL, which has the CLR port and names the storage node ``store``. The cfglatch_1_store_cut fault in signoff/wo.toml, which lvs catches. The latch_clear bench in signoff/wo.toml, whose rows latch_loads, latch_clears and latch_clears_qn hold a clear with WE low on the extracted netlist at typ and slow. signoff logic, liberty and arcs pass on cfglatch_1 at typ and slow, with CLR as the clear of its Liberty latch group and arcs from CLR to Q and QN. Not built yet: the power-up bench with its rows latches_cleared, control_latches_set and powerup_current at the corners of cfgpor_1 (``library:bench:cfgpor_powerup``, ``cfgpor:spec:latches_cleared``, ``cfgpor:spec:control_latches_set``, ``cfgpor:spec:powerup_current``).
    * - 2
      - The kit's run_lvs.py exits 0 when the netlists differ, because the deck only writes "Netlists don't match" to its log. ``make substrate`` would pass a mismatch, and neither substrate fault would be caught.
      - high
@@ -31,12 +31,12 @@ Findings of the design review
      - cfgpor_1 was to be simulated only at tt 25 C and ss 125 C. A diode stack's release moves by 356 mV across ss and ff at -40 C and 125 C, so a design that passed both planned corners did not release at 1.08 V and -40 C.
      - high
      - cfgpor_1 has its own analog configuration, signoff/cfgpor.toml, which simulates it at ss and ff at -40 C and 125 C as well as at typ. Row 14 pairs each of these with both rhigh corners. Its release must lie between 0.45 and 1.0 V.
-     - The locked limits of cfgpor_1 hold release_dc and release_ramp at every corner. Not built yet: cfgpor_1, signoff/cfgpor.toml and its benches (``library:cell:cfgpor_1``, ``library:bench:cfgpor_1``, ``cfgpor:spec:*``).
+     - ``signoff run signoff/cfgpor.toml`` of 2026-12-21: release_dc and release_ramp hold at all nine corners on the extracted cfgpor_1, from 0.588 V (fast_cold_high_r, DC) to 0.811 V (slow_hot_low_r, 1 us ramp). cfgpor_1 senses the supply with a mirror of its diode against a PMOS load, because an inverter on the diode's node released above 1.08 V at ss and -40 C in a schematic sweep at the nine corners. README gives every corner.
    * - 4
      - The ``sub`` port of cfgpor_1 was a label on PWell. Magic's ``lef write`` puts no pin on a well, so the LEF lacked ``sub`` while the CDL and Liberty had it, and the block netlist could not connect it.
      - high
      - cfgpor_1 carries its own PTap, and the Metal1 over it is the ``sub`` pin. In wo_tile a global connection ties ``sub`` to VSS.
-     - Not built yet: signoff lef and liberty on cfgpor_1, and cfgpor_1 with its global ``sub`` connection in wo_tile, which signoff routed judges today without it (``library:cell:cfgpor_1``, ``library:block:wo_tile``).
+     - ``signoff run signoff/wo.toml`` of 2026-12-21: lef finds the ``sub`` pin of cfgpor_1 on the PTap's Metal1 with USE GROUND, liberty passes with ``sub`` as a pwell pg_pin, and lvs matches ``sub`` as a port. In wo_tile the platform connects ``sub`` to VSS globally and adds a Metal1 strap from the pin to the VSS rail (block/platform/wo-sg13g2/sub_tie.tcl), and signoff routed passes with cfgpor_1 in the block.
    * - 5
      - A Via1_XX pad on track 1 (y from 0.315 to 0.525 um) came 0.175 um from a rail 0.28 um wide, below M1.b (0.18 um). The kit's PDN followpins, 0.44 um wide, left 0.12 um to a wire on track 1.
      - high
@@ -66,7 +66,7 @@ Findings of the design review
      - An rhigh bar of 0.5 um with its implant and SalBlock margins did not fit between the template's pSD and a flipped neighbour, and no supply current was set that would fix the resistor's length.
      - medium
      - cfgpor_1 may leave out the template NWell and pSD over its resistor and carries its own ties. Its supply current is limited to 10 uA, which sets the resistor and the width (about 1.4 kOhm per site and bar).
-     - The locked limits of cfgpor_1 hold supply_current. Not built yet: the DRC case of cfgpor_1 above tap_1 and inv_1 in a flipped row, and the DC bench (``library:cell:cfgpor_1``, ``library:bench:cfgpor_1``, ``cfgpor:spec:*``).
+     - cfgpor_1 is 70 sites wide with three bars of 0.5 by 25.2 um. The supply_current row holds at all nine corners, at most 8.88 uA (fast_hot_low_r), in ``signoff run signoff/cfgpor.toml`` of 2026-12-21. signoff abutment of that day's ``signoff run signoff/wo.toml`` places cfgpor_1 against every row cell in every flip, tap_1 and inv_1 among them, with no violation. Its first layout failed that check with NW.c, because a neighbour's PMOS needs NWell across the side, and cfgpor_1 now keeps a strip of NWell along its right side.
    * - 11
      - inv_1 was planned in two sites (0.96 um), but one contacted finger needs 0.81 um of Activ plus 0.21 um of side clearance, 1.02 um in all.
      - medium
@@ -101,7 +101,7 @@ This review worked cases through cfgpor_1, the flow of wo_tile once the library 
      - The five corners of cfgpor_1 paired cold with a high rhigh and hot with a low one. The kit's rhigh corners (1020, 1360 and 1700 ohm/sq) are independent of its MOS corners, and a low resistor raises the release. A cfgpor_1 trimmed to release at 0.98 V at ss, -40 C and res_wcs was estimated to release at 1.02 to 1.05 V on the same die with res_bcs. That is over the 1.0 V limit and close to the 1.08 V supply, at which CLR would never fall.
      - high
      - cfgpor_1 is simulated at typ and at all eight pairings of ss and ff, -40 C and 125 C, and res_wcs and res_bcs.
-     - The locked limits of cfgpor_1 hold the nine corners. Not built yet: cfgpor_1, signoff/cfgpor.toml and its DC and ramp benches, whose rows release_dc and release_ramp must hold at all nine corners, and a hand calculation of the release at one corner (``library:cell:cfgpor_1``, ``library:bench:cfgpor_1``, ``cfgpor:spec:*``).
+     - ``signoff run signoff/cfgpor.toml`` of 2026-12-21 runs the DC and ramp benches at the nine corners, and release_dc and release_ramp hold at all of them. The low resistor raises the release at every MOS corner, by up to 0.11 V (slow_hot_low_r against slow_hot_high_r). tests/cfgpor.test holds the bench's release at typ on the schematic (0.660 V) within 10% of a hand calculation from the diode's, mirror's, load's and resistor's equations (0.682 V).
    * - 15
      - With timing-driven placement turned back on, ORFS's ``remove_buffers`` deletes every buffer of the structural netlist, among them the CLR and WE buffers and the routing output buffers. Either buf_4 disappears from the block and routed fails, or clock tree synthesis places a buf_4 in the clock tree and routed passes on a changed design in which cfgpor_1 alone drives CLR.
      - high

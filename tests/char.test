@@ -134,6 +134,16 @@ test char-spec-two-fixed {a constraint with two fixed events and no moving one i
 } -returnCodes error -match glob \
     -result "wo: */two_fixed/char.tcl: setup_rising of D against CLK, rise: exactly one event must be fixed and one moving"
 
+# Take an output with no function and a cell's own substrate pin
+test char-spec-no-function {an output given as none keeps no function and reads no model} -body {
+    set cell [wo::char::spec clear_only $char]
+    list [dict get $cell outputs] [dict get $cell pwell]
+} -result {{CLR none} sub}
+
+test char-spec-pwell-supply {VSS as the substrate pin is refused} -body {
+    wo::char::spec pwell_vss $char
+} -returnCodes error -match glob -result "wo: */pwell_vss/char.tcl: pwell names the cell's own substrate pin, not 'VSS'"
+
 # Take an output's function from its model
 test char-function {an assign over two lines becomes a Liberty function} -body {
     wo::char::function [file join $char models and_or.v] Y
@@ -406,6 +416,17 @@ test char-group-missing-point {a delay point missing from the results is refused
     wo::liberty::cell_group $tiny $tags $results $grid 4.2336
 } -returnCodes error -result "wo: no rise_delay_ps at slew=0.05 load=0.01"
 
+test char-group-no-function {an output with no function is written without one, the cell dont_use and its substrate a pwell pin} -body {
+    set group [wo::liberty::cell_group [wo::char::spec clear_only $char] {} {} $grid 98.784]
+    list [regexp {function} $group] [regexp {\n    dont_use : true;\n} $group] \
+        [regexp {pg_pin \(sub\) \{\s*pg_type : pwell;\s*physical_connection : device_layer;\s*voltage_name : VSS;\s*\}} $group] \
+        [regexp {pin \(CLR\) \{\s*direction : output;\s*related_power_pin} $group]
+} -result {0 1 1 1}
+
+test char-group-function-kept {a cell whose outputs have functions is not dont_use} -body {
+    regexp {dont_use} [wo::liberty::cell_group $tiny $tags [wo::char::results $complete $tags $grid] $grid 4.2336]
+} -result 0
+
 # Leakage lines of the cell head
 proc leakage_lines {lines} {
     set lines [lsearch -all -inline -regexp $lines {leakage|value|when}]
@@ -430,7 +451,7 @@ test char-figure {numbers are written to six significant digits} -body {
 
 # Count transients against the ceiling, and the decks of the small cells
 # against their allowance of 300 a deck
-foreach name {cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1 buf_1 buf_4} {
+foreach name {cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1 buf_1 buf_4 cfgpor_1} {
     test char-count-$name "the deck of $name stays under the ceiling" -body {
         set count [wo::char::count [wo::char::spec $name] [wo::char::grid [wo::char::kit_liberty typ]]]
         puts "  $name: $count transients at most, ceiling $wo::char::ceiling"
@@ -438,7 +459,7 @@ foreach name {cfglatch_1 cfgmux4_1 cfgsff_1 cfgmux2_1 inv_1 tie_1 buf_1 buf_4} {
     } -result 1
 }
 
-foreach name {cfgmux2_1 inv_1 tie_1 buf_1 buf_4} {
+foreach name {cfgmux2_1 inv_1 tie_1 buf_1 buf_4 cfgpor_1} {
     test char-allowance-$name "the deck of $name runs at most 300 transients" -body {
         set count [wo::char::count [wo::char::spec $name] [wo::char::grid [wo::char::kit_liberty typ]]]
         puts "  $name: $count transients at most, allowance 300"

@@ -118,6 +118,35 @@ test device-tap-default-l {a tap has no default length, so -l must be given} -se
     wo::device ptap -w 0.59 -x 0.185 -y 0.185
 } -returnCodes error -result "wo: wo::device ptap needs -l"
 
+# Check the resistor's arguments
+test device-rhigh-valid {a valid rhigh stops only for Magic} -setup $enter -cleanup $leave -body {
+    wo::device rhigh -l 25.2 -m 3 -x 6.75 -y 0.45
+} -returnCodes error -result "wo: wo::device rhigh draws in Magic, which is not running"
+
+test device-rhigh-narrow {an rhigh one step under Rhi.a is refused} -setup $enter -cleanup $leave -body {
+    wo::device rhigh -w 0.495 -l 5 -x 1 -y 0.45
+} -returnCodes error -match glob -result "wo: wo::device rhigh -w must be at least 0.5*"
+
+test device-rhigh-short {an rhigh body one step under 0.5 um is refused} -setup $enter -cleanup $leave -body {
+    wo::device rhigh -l 0.495 -x 1 -y 0.45
+} -returnCodes error -match glob -result "wo: wo::device rhigh -l must be at least 0.5*"
+
+test device-rhigh-length {an rhigh without -l is refused} -setup $enter -cleanup $leave -body {
+    wo::device rhigh -x 1 -y 0.45
+} -returnCodes error -result "wo: wo::device rhigh needs -l"
+
+test device-rhigh-fingers {an rhigh with -ng 2 is refused} -setup $enter -cleanup $leave -body {
+    wo::device rhigh -l 5 -ng 2 -x 1 -y 0.45
+} -returnCodes error -match glob -result "wo: wo::device rhigh draws straight bars, so -ng must be 1*"
+
+test device-rhigh-sd {an rhigh with -sd is refused} -setup $enter -cleanup $leave -body {
+    wo::device rhigh -l 5 -sd 0.3 -x 1 -y 0.45
+} -returnCodes error -result "wo: wo::device rhigh takes no -sd"
+
+test device-rhigh-place {an rhigh without -x or -y is refused} -setup $enter -cleanup $leave -body {
+    list [catch {wo::device rhigh -l 5 -y 0.45} first] $first [catch {wo::device rhigh -l 5 -x 1} second] $second
+} -result {1 {wo: wo::device rhigh needs -x} 1 {wo: wo::device rhigh needs -y}}
+
 # Check contact spacing and stack pitch
 set contact_min [expr {$gate_min / 2.0 + [wo::template::rule Cnt_f] + [wo::template::rule Cnt_a] / 2.0}]
 set pitch_min [expr {$gate_min + [wo::template::rule Gat_b]}]

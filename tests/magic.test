@@ -34,6 +34,8 @@ proc project {name {own no}} {
     foreach folder {tcl templates cells} {
         file copy [file join $source_root $folder] [file join $project_root $folder]
     }
+    file mkdir [file join $project_root scripts]
+    file copy [file join $source_root scripts rhigh_layers.py] [file join $project_root scripts]
     if {$own} {
         foreach cell [glob -type d -directory [file join $cases magic cells] *] {
             file copy $cell [file join $project_root cells [file tail $cell]]
@@ -219,6 +221,29 @@ set narrow {
 }
 set report_mos {list [dict get $device activ] [llength [dict get $device gate]] [llength [dict get $device sd]]\
     [lmap copy [dict get $device copies] {dict get $copy activ}]}
+
+# Draw rhigh bars through the kit generator, turned along the row
+set resistor_frame {
+    wo::cell::begin probe_1
+    wo::template dense7 -sites 20
+}
+
+test magic-rhigh-bars {two rhigh bars of 5 um are stacked at the least poly space, each with a contact at both ends} -body {
+    set project_root [project rhigh_bars]
+    set lines [session $project_root [list $resistor_frame \
+        {set bars [wo::device rhigh -l 5 -m 2 -x 1.0 -y 0.45]; list [dict get $bars body] [dict get $bars left] [dict get $bars right] [dict get $bars poly]} \
+        {wo::cell::save_in . probe_1}]]
+    all_ok $lines
+    lindex $lines 2
+} -result {ok {{1.43 0.45 6.43 0.95} {1.43 1.13 6.43 1.63}} {{1.07 0.52 1.23 0.88} {1.07 1.2 1.23 1.56}} {{6.63 0.52 6.79 0.88} {6.63 1.2 6.79 1.56}} {{1.0 0.45 6.86 0.95} {1.0 1.13 6.86 1.63}}}
+
+test magic-rhigh-sides {rhigh poly one step inside its margin from either side is refused, and one at the margin is drawn} -body {
+    set project_root [project rhigh_sides]
+    set lines [session $project_root [list $resistor_frame \
+        {wo::device rhigh -l 5 -x 0.56 -y 0.45} {wo::device rhigh -l 5 -x 3.18 -y 1.81} \
+        {llength [dict get [wo::device rhigh -l 5 -x 3.175 -y 1.81] body]} {wo::cell::save_in . probe_1}]]
+    lrange $lines 2 4
+} -result {{error wo: wo::device rhigh: poly from x = 0.56 to 6.42 um must keep 0.565 um from each side, so that its EXTBlock keeps EXTB.c from a neighbour's pSD} {error wo: wo::device rhigh: poly from x = 3.18 to 9.04 um must keep 0.565 um from each side, so that its EXTBlock keeps EXTB.c from a neighbour's pSD} {ok 1}}
 
 # Place devices without -x
 test magic-device-first-nmos {a two-finger NMOS without -x fits a 4-site frame against the left side clearance} -body {

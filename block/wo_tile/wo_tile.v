@@ -1,13 +1,13 @@
 // wo_tile: configuration chain, select latches and routing multiplexers
 module wo_tile (CLK, CFG_IN, CFG_OUT, WE, CLR, IN, OUT);
-  input CLK, CFG_IN, WE, CLR;
-  output CFG_OUT;
+  input CLK, CFG_IN, WE;
+  output CFG_OUT, CLR;
   input [7:0] IN;
   output [3:0] OUT;
 
   wire [15:1] chain;
   wire [15:0] select, select_n;
-  wire clr_n, clr_buffered, tie_low, we_gated, we_buffered, cfg_last;
+  wire por_clr, clr_n, clr_buffered, tie_low, we_gated, we_buffered, cfg_last;
   wire [3:0] routed;
 
   // Shift chain, Q straight into the next D
@@ -28,16 +28,21 @@ module wo_tile (CLK, CFG_IN, CFG_OUT, WE, CLR, IN, OUT);
   cfgsff_1 shift_14 (.D(chain[14]), .CLK(CLK), .Q(chain[15]));
   cfgsff_1 shift_15 (.D(chain[15]), .CLK(CLK), .Q(cfg_last));
 
+  // Power-on clear, also brought out so that the controller that drives WE
+  // is reset by it
+  cfgpor_1 por (.CLR(por_clr));
+  buf_1 clr_out_buffer (.A(por_clr), .Y(CLR));
+
   // Write strobe gate
   // A latch whose WE is high ignores CLR, so the latches' strobe is held low
   // for as long as CLR is high.
   tie_1 tie (.HI(), .LO(tie_low));
-  inv_1 clr_inverter (.A(CLR), .Y(clr_n));
-  cfgmux2_1 we_gate (.A0(WE), .A1(tie_low), .S(CLR), .SN(clr_n), .Y(we_gated));
+  inv_1 clr_inverter (.A(por_clr), .Y(clr_n));
+  cfgmux2_1 we_gate (.A0(WE), .A1(tie_low), .S(por_clr), .SN(clr_n), .Y(we_gated));
 
   // Drivers of the strobe and the clear of the 16 latches
   buf_4 we_buffer (.A(we_gated), .Y(we_buffered));
-  buf_4 clr_buffer (.A(CLR), .Y(clr_buffered));
+  buf_4 clr_buffer (.A(por_clr), .Y(clr_buffered));
 
   // Select latches, written on the gated WE and cleared by CLR
   cfglatch_1 bit_0 (.D(chain[1]), .WE(we_buffered), .CLR(clr_buffered), .Q(select[0]), .QN(select_n[0]));

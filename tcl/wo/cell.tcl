@@ -117,7 +117,7 @@ proc wo::cell::label_ports {name ports} {
             ::magic::select area label
             ::magic::port make $index
             ::magic::port class [dict get {I input O output B inout} $direction]
-            ::magic::port use [expr {$port eq "VDD" ? "power" : $port eq "VSS" ? "ground" : "signal"}]
+            ::magic::port use [expr {$port eq "VDD" ? "power" : $port in {VSS sub} ? "ground" : "signal"}]
             ::magic::select clear
         }
     }
@@ -169,6 +169,18 @@ proc wo::cell::save_in {folder name} {
     }
 }
 
+# Add nSD and EXTBlock over every rhigh body, which Magic's GDS leaves out.
+# A GDS that the script refuses is removed, so that nothing reads it.
+proc wo::cell::rhigh_layers {gds} {
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set script [file join $wo::root scripts rhigh_layers.py]
+    if {[catch {exec $python $script $gds 2>@1} output]} {
+        file delete $gds
+        wo::fail "the rhigh layers of [file tail $gds] could not be added: $output"
+    }
+    wo::say $output
+}
+
 # LEF class, site and symmetry of the edit cell
 proc wo::cell::lef_properties {} {
     variable frame
@@ -207,6 +219,7 @@ proc wo::cell {name} {
     ::magic::select top cell
     ::magic::gds write [file join $gds $name.gds]
     ::magic::select clear
+    wo::cell::rhigh_layers [file join $gds $name.gds]
     wo::cell::save_in $mag $name
     wo::say "wrote build/mag/$name.mag and build/gds/$name.gds"
     return $name

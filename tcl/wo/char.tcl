@@ -260,9 +260,15 @@ proc wo::char {name args} {
     }
     set folder [file join $wo::root build char $name $corner]
     set kit [wo::char::kit_liberty $corner]
-    set kit_cell [wo::char::kit_cell $name]
-    set grid [wo::char::cell_grid [wo::char::grid $kit] $kit $kit_cell]
-    wo::say "$name $corner: loads of $kit_cell, [join [dict get $grid delay index_2] {, }] pF"
+    set table [wo::area::table]
+    if {[dict exists $table $name] && ![llength [dict get $table $name kit]]} {
+        set grid [wo::char::grid $kit]
+        wo::say "$name $corner: no kit cell, so the loads of the kit's template, [join [dict get $grid delay index_2] {, }] pF"
+    } else {
+        set kit_cell [wo::char::kit_cell $name $table]
+        set grid [wo::char::cell_grid [wo::char::grid $kit] $kit $kit_cell]
+        wo::say "$name $corner: loads of $kit_cell, [join [dict get $grid delay index_2] {, }] pF"
+    }
 
     lassign [wo::char::deck $name $corner [file normalize $netlist] $grid] text tags cell
     set count [wo::char::within_ceiling $name [wo::char::count $cell $grid]]

@@ -29,10 +29,10 @@ proc wo::char::spec {name {root ""}} {
     if {![file isfile $path]} {
         wo::fail "cell $name has no characterisation description ($path)"
     }
-    set wo::char::spec::cell [dict create name $name drive "" legal "" storage {} outputs {} \
+    set wo::char::spec::cell [dict create name $name drive "" legal "" storage {} outputs {} pwell "" \
         arcs {} constraints {} capacitances {} powers {} leakages {}]
     set interpreter [interp create -safe]
-    foreach command {drive legal storage output delay constraint capacitance power leakage} {
+    foreach command {drive legal storage output pwell delay constraint capacitance power leakage} {
         interp alias $interpreter $command {} wo::char::spec::$command
     }
     set script [wo::read_file $path]
@@ -81,10 +81,20 @@ proc wo::char::spec::storage {kind state inverse attributes} {
     dict set cell storage [dict create kind $kind state $state inverse $inverse attributes $attributes]
 }
 
-# An output with no function takes the one of its assign in the cell's model
+# An output with no function takes the one of its assign in the cell's model,
+# and one given as none has no Boolean function at all
 proc wo::char::spec::output {pin {function ""}} {
     variable cell
     dict set cell outputs $pin $function
+}
+
+# Substrate pin of a cell that does not tie its NMOS bulks to VSS
+proc wo::char::spec::pwell {pin} {
+    variable cell
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $pin] || $pin in {VDD VSS}} {
+        wo::fail "pwell names the cell's own substrate pin, not '$pin'"
+    }
+    dict set cell pwell $pin
 }
 
 # Check one event list: pairs of pin and level, then an optional word

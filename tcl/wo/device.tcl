@@ -1,7 +1,7 @@
 # Devices
 
 namespace eval wo::device {
-    variable kinds {nmos pmos nstack pstack ptap ntap}
+    variable kinds {nmos pmos nstack pstack ptap ntap rhigh}
     variable count 0
     variable scratch ""
 }
@@ -12,16 +12,18 @@ proc wo::device::arguments {kind words} {
     if {$kind ni $kinds} {
         wo::fail "unknown device '$kind' (known: [join $kinds {, }])"
     }
-    set length [expr {$kind in {ptap ntap} ? "" : 0.13}]
-    set opts [wo::options "wo::device $kind" [dict create w "" l $length ng 1 m 1 x "" y "" sd "" pitch ""] $words]
+    set length [expr {$kind in {ptap ntap rhigh} ? "" : 0.13}]
+    set width [expr {$kind eq "rhigh" ? 0.5 : ""}]
+    set opts [wo::options "wo::device $kind" [dict create w $width l $length ng 1 m 1 x "" y "" sd "" pitch ""] $words]
     foreach key {w l} {
         if {[dict get $opts $key] eq ""} {
             wo::fail "wo::device $kind needs -$key"
         }
     }
-    set least [expr {$kind in {ptap ntap} ? 0.3 : 0.15}]
+    set least [dict get {nmos 0.15 pmos 0.15 nstack 0.15 pstack 0.15 ptap 0.3 ntap 0.3 rhigh 0.5} $kind]
+    set shortest [dict get {nmos 0.13 pmos 0.13 nstack 0.13 pstack 0.13 ptap 0.3 ntap 0.3 rhigh 0.5} $kind]
     dict set opts w [wo::on_grid "wo::device $kind -w" [dict get $opts w] $least]
-    dict set opts l [wo::on_grid "wo::device $kind -l" [dict get $opts l] [expr {$kind in {ptap ntap} ? 0.3 : 0.13}]]
+    dict set opts l [wo::on_grid "wo::device $kind -l" [dict get $opts l] $shortest]
     wo::whole "wo::device $kind -ng" [dict get $opts ng] 1
     wo::whole "wo::device $kind -m" [dict get $opts m] 1
     foreach key {x y} {
@@ -37,17 +39,28 @@ proc wo::device::arguments {kind words} {
     if {$kind in {ptap ntap} && [dict get $opts ng] != 1} {
         wo::fail "wo::device $kind has one contact area, so -ng must be 1"
     }
+    if {$kind eq "rhigh" && [dict get $opts ng] != 1} {
+        wo::fail "wo::device rhigh draws straight bars, so -ng must be 1; join bars in series with Metal1"
+    }
+    foreach key {x y} {
+        if {$kind eq "rhigh" && [dict get $opts $key] eq ""} {
+            wo::fail "wo::device rhigh needs -$key"
+        }
+    }
     return $opts
 }
 
 # Gate centre to contact centre, one value or a left and right pair
 proc wo::device::spacing {kind value length} {
+    if {$kind in {ptap ntap rhigh}} {
+        if {$value ne "" && $kind eq "rhigh"} {
+            wo::fail "wo::device rhigh takes no -sd"
+        }
+        return {}
+    }
     set least [expr {$length / 2.0 + [wo::template::rule Cnt_f] + [wo::template::rule Cnt_a] / 2.0}]
     if {$value eq ""} {
         set value [wo::snap $least]
-    }
-    if {$kind in {ptap ntap}} {
-        return {}
     }
     if {[llength $value] ni {1 2} || ($kind in {nmos pmos} && [llength $value] != 1)} {
         wo::fail "wo::device $kind -sd takes one value[expr {$kind in {nstack pstack} ? { or a left and right pair} : {}}], not '$value'"
@@ -99,6 +112,7 @@ proc wo::device::band {kind} {
         }
         ptap { list 0 [wo::template::get well_edge] "substrate below the NWell edge" }
         ntap { list [wo::template::get well_edge] [wo::template::get row_height] "NWell" }
+        rhigh { list 0 [wo::template::get row_height] "row" }
     }
 }
 
@@ -160,6 +174,9 @@ proc wo::device {kind args} {
     dict with opts {}
 
     # Check the height before a generator draws a device that can't fit
+    if {$kind eq "rhigh"} {
+        return [wo::device::resistor $w $l $m $x $y]
+    }
     set top [wo::snap [expr {$y + ($kind in {ptap ntap} ? $l : $w)}]]
     wo::device::fit $kind [list [wo::template::get side_clearance] $y [wo::template::get side_clearance] $top]
 
@@ -370,4 +387,90 @@ proc wo::device::tap {kind w l x y} {
     set metal [list [wo::snap [expr {$x1 - 0.05}]] $y1 [wo::snap [expr {$x2 + 0.05}]] $y2]
     wo::paint metal1 $metal
     return [dict create sd [list $metal] activ $activ gate {} poly {}]
+}
+
+# rhigh through the kit generator, turned to run along the row. Bars of m
+# copies are stacked upwards at the least poly space and left unjoined, so the
+# recipe wires them in parallel or in series. Returns body, poly and the left
+# and right contact Metal1 of every bar.
+proc wo::device::resistor {w l m x y} {
+    variable count
+    if {$wo::cell::frame eq ""} {
+        wo::fail "wo::device rhigh draws in a cell frame; start with wo::template NAME -sites N"
+    }
+    set target [::magic::cellname list self]
+    set name wo_scratch_[incr count]
+    set folder [wo::cell::scratch_folder]
+    set parameters [dict merge [sg13g2::rhigh_defaults] [dict create \
+        w $w l $l m 1 nx 1 guard 0 vias 0 doports 0]]
+
+    # draw at the origin and read the shapes back from a saved copy
+    ::magic::cellname create $name
+    ::magic::load $name
+    try {
+        sg13g2::rhigh_draw $parameters
+        wo::cell::save_in $folder $name
+        set rects [wo::mag_rects [file join $folder $name.mag]]
+    } finally {
+        file delete [file join $folder $name.mag]
+        wo::device::drop $target $name
+    }
+    if {![dict exists $rects xpolyres] || ![dict exists $rects polycont]} {
+        wo::fail "the kit generator drew no rhigh body for w=$w l=$l"
+    }
+
+    # turn the bar a quarter clockwise, so x runs along it
+    set turned [dict create]
+    dict for {layer boxes} $rects {
+        if {$layer ni {poly xpolyres polycont metal1}} {
+            continue
+        }
+        dict set turned $layer [lmap box $boxes {
+            lassign $box x1 y1 x2 y2
+            list $y1 [expr {-$x2}] $y2 [expr {-$x1}]
+        }]
+    }
+    lassign [wo::device::extent [dict get $turned poly]] left bottom right top
+
+    # check the bars and their implant against the frame
+    set space [wo::template::rule Gat_b]
+    set pitch [wo::snap [expr {$w + $space}]]
+    set height [wo::snap [expr {$m * $w + ($m - 1) * $space}]]
+    set length [wo::snap [expr {$right - $left}]]
+    set margin [wo::snap [expr {[wo::template::get psd_side] + [wo::template::rule EXTB_c] + [wo::template::rule Rhi_e]}]]
+    set width [dict get $wo::cell::frame width]
+    set eps 1e-6
+    if {$x < $margin - $eps || $x + $length > $width - $margin + $eps} {
+        wo::fail "wo::device rhigh: poly from x = $x to [wo::snap [expr {$x + $length}]] um must keep $margin um from\
+            each side, so that its EXTBlock keeps EXTB.c from a neighbour's pSD"
+    }
+    if {$y < -$eps || $y + $height > [wo::template::get row_height] + $eps} {
+        wo::fail "wo::device rhigh: bars from y = $y to [wo::snap [expr {$y + $height}]] um leave the row"
+    }
+    wo::say "device rhigh w=$w l=$l m=$m at x=$x y=$y, poly $length um long"
+
+    # paint each bar, body first so that the heads stay poly
+    set copies {}
+    for {set index 0} {$index < $m} {incr index} {
+        set dx [expr {$x - $left}]
+        set dy [expr {$y + $index * $pitch - $bottom}]
+        set bar [dict create]
+        foreach layer {xpolyres poly polycont metal1} {
+            set boxes [lmap box [dict get $turned $layer] {wo::shift $box $dx $dy}]
+            foreach box $boxes {
+                wo::paint $layer $box
+            }
+            dict set bar $layer $boxes
+        }
+        set ends [lsort -real -index 0 [dict get $bar polycont]]
+        lappend copies [dict create \
+            body [lindex [dict get $bar xpolyres] 0] \
+            poly [wo::device::extent [dict get $bar poly]] \
+            left [lindex $ends 0] right [lindex $ends end]]
+    }
+    return [dict create copies $copies \
+        body [lmap copy $copies {dict get $copy body}] \
+        left [lmap copy $copies {dict get $copy left}] \
+        right [lmap copy $copies {dict get $copy right}] \
+        gate {} sd {} poly [lmap copy $copies {dict get $copy poly}]]
 }

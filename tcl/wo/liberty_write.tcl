@@ -67,6 +67,15 @@ proc wo::liberty::cell_group {cell tags results grid {area ""}} {
     }
 
     set lines [wo::liberty::cell_head $name $area [dict get $groups leakages]]
+
+    # Keep synthesis and repair off a cell whose output has no function
+    if {"none" in [dict values [dict get $cell outputs]]} {
+        lappend lines "    dont_use : true;"
+    }
+    if {[dict exists $cell pwell] && [dict get $cell pwell] ne ""} {
+        lappend lines "    pg_pin ([dict get $cell pwell]) \{" "      pg_type : pwell;" \
+            "      physical_connection : device_layer;" "      voltage_name : VSS;" "    \}"
+    }
     lappend lines {*}[wo::liberty::storage_group [dict get $cell storage]]
     dict for {pin function} [dict get $cell outputs] {
         lappend lines {*}[wo::liberty::output_pin $pin $function $groups $grid]
@@ -244,9 +253,12 @@ proc wo::liberty::storage_group {storage} {
 # Output pin with its timing groups and its energy, one group per related pin
 proc wo::liberty::output_pin {pin function groups grid} {
     set loads [dict get $grid delay index_2]
-    set lines [list "    pin ($pin) \{" "      direction : output;" "      function : \"$function\";" \
-        "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
-        "      max_capacitance : [wo::liberty::figure [lindex $loads end]];"]
+    set lines [list "    pin ($pin) \{" "      direction : output;"]
+    if {$function ne "none"} {
+        lappend lines "      function : \"$function\";"
+    }
+    lappend lines "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
+        "      max_capacitance : [wo::liberty::figure [lindex $loads end]];"
     set timing [dict get $groups timing]
     if {[dict exists $timing $pin]} {
         foreach group [dict get $timing $pin] {

@@ -17,7 +17,8 @@ export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
 export FILL_CELLS = fill_4 fill_2 fill_1
-export DONT_USE_CELLS = tap_1 fill_1 fill_2 fill_4
+export DONT_USE_CELLS = tap_1 fill_1 fill_2 fill_4 cfgpor_1
+export PRE_GLOBAL_ROUTE_TCL = $(PLATFORM_DIR)/sub_tie.tcl
 
 # Buffers for the clock tree, design repair and the ports, and ties
 export MIN_BUF_CELL_AND_PORTS = buf_1 A Y

@@ -4,6 +4,10 @@
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 
+# cfgpor_1's substrate pin joins VSS. Its Metal1 is not routed, because the
+# substrate joins it to the taps' VSS.
+add_global_connection -net {VSS} -pin_pattern {^sub$} -ground
+
 # Connect dont-touch instances too. global_connect leaves their supply pins
 # open, and the routed netlist would then lack them.
 set kept {}

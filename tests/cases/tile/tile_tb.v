@@ -6,9 +6,10 @@ module tile_tb;
   localparam [15:0] pattern = 16'b0100_0001_1000_0010;
   localparam period = 10;
   localparam settle = 5;
-  localparam end_time = 2000;
+  localparam end_time = 5000;
 
-  reg clk = 0, cfg_in = 0, we = 1, clr = 0;
+  reg clk = 0, cfg_in = 0, we = 1;
+  wire clr;
   reg [7:0] in = 0;
   wire cfg_out;
   wire [3:0] out;
@@ -52,27 +53,25 @@ module tile_tb;
   end
 
   initial begin
-    // Clear with WE held high from time 0. The chain holds ones first, so a
-    // latch left transparent through the clear shows a 1.
+    // Power-on clear with WE held high from time 0. The chain is loaded with
+    // ones while cfgpor_1 holds CLR high, so a latch left transparent through
+    // the clear shows a 1.
     shift(16'hffff);
     #settle;
-    before = q;
-    clr = 1;
-    #settle;
+    before = chain;
     find_wrong(16'h0000);
-    if (wrong != "")
+    if (clr !== 1'b1)
+      $display("result clear fail CLR is %b, not high, at %0d ns", clr, $time);
+    else if (wrong != "")
       $display("result clear fail with CLR high:%0s", wrong);
     else if (before !== 16'hffff)
-      $display("result clear fail the latches held %b, not all ones, with WE high before the clear", before);
+      $display("result clear fail the chain held %b, not all ones, with CLR high", before);
     else
       $display("result clear pass");
-    #period clr = 0;
-    #period;
 
-    // Write after a clear with WE low
+    // Write after the clear, with WE low before CLR falls
     we = 0;
-    #settle clr = 1;
-    #period clr = 0;
+    wait (clr === 1'b0);
     #settle;
     find_wrong(16'h0000);
     if (wrong != "")

@@ -1,0 +1,6 @@
+# clear_only characterisation
+
+drive 6e3
+output CLR none
+pwell sub
+leakage "" -start {} -events {}

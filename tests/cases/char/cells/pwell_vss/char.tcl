@@ -1,0 +1,5 @@
+# pwell_vss characterisation
+
+drive 6e3
+output CLR none
+pwell VSS

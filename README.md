@@ -24,6 +24,7 @@ Pins are listed in the order of the `.SUBCKT` line of each cell's CDL.
 | tie_1 | constant high on HI and constant low on LO | HI LO VDD VSS | 4 sites |
 | buf_1 | buffer, Y = A | A Y VDD VSS | 4 sites |
 | buf_4 | buffer with four times the output stage of buf_1, Y = A | A Y VDD VSS | 8 sites |
+| cfgpor_1 | power-on clear, CLR high while the supply is below its release voltage | CLR VDD VSS sub | 70 sites |
 | tap_1 | NWell tie to VDD and substrate tie to VSS | VDD VSS | 2 sites |
 | fill_1, fill_2, fill_4 | rails and wells only | VDD VSS | 1, 2 and 4 sites |
 
@@ -60,9 +61,44 @@ inv_1 is a single inverter with an NMOS of 0.68 um and a PMOS of 1.10 um, the wi
 
 buf_1 and buf_4 are two inverter stages. buf_1's output stage is the widest single column of the row (0.68 and 1.10 um), and its input stage (0.42 and 0.64 um) keeps its PMOS short, so that the contact of A fits above it under the VDD rail. buf_4's output stage is four such fingers, four times its input stage. They drive routing wires, the clock tree of the configuration chain and the strobe and clear nets of a row of latches, and the routing flow uses them for clock tree synthesis and design repair.
 
+### Power-on clear
+
+cfgpor_1 holds CLR high while the supply ramps up and releases it at about 0.6 to 0.8 V, so every cfglatch_1 wakes cleared and no routing multiplexer has two selects asserted. It draws a few microamperes for as long as the supply is on.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLR | output | high until the supply passes the release voltage, then low |
+| VDD, VSS | supply | rails |
+| sub | ground | substrate under the cell, the Metal1 over the cell's own PTap |
+
+The supply is sensed by an rhigh resistor of three bars (0.5 by 25.2 um each, about 245 kOhm at typ) that feeds the diode-connected NMOS MD (0.68/0.50 um). MN1 (0.15/1.20 um) mirrors the diode's current against the weak PMOS load MP1 (0.15/2.40 um), whose gate is on VSS. While the supply is low, the mirror wins and the node `trip` stays low, so the output inverter holds CLR high. Once MP1's current exceeds the mirrored one, `trip` rises, and MF (0.30/0.13 um) pulls the sense node low. The mirror then turns off, which snaps the edge and gives about 0.1 V of hysteresis. At the full supply the resistor's current flows through MF, and that current sets the resistor's length. A CMOS inverter on the sense node was tried first, but its release moved with both thresholds and exceeded 1.08 V at ss and -40 C, so the comparator sets the release by MP1's threshold alone.
+
+The resistor's bulk and every NMOS bulk are on `sub`, not VSS, because the kit's LVS deck joins every resistor's bn into one substrate net. The cell carries its own PTap (the `sub` pin) and NTap, has no NWell or pSD over its resistor, and keeps a strip of NWell along its right side for a neighbour's PMOS. In a block, tie `sub` to VSS. The test block does this with a global connection and a Metal1 strap from the pin to the VSS rail, and its substrate joins them through the taps too.
+
+cfgpor_1 is judged by `signoff run signoff/cfgpor.toml`, which includes the locked signoff/cfgpor.limits.toml and simulates two benches on the extracted cell at nine corners: typ, and every pairing of ss and ff, -40 C and 125 C, res_wcs and res_bcs. benches/cfgpor_dc.sp sweeps the supply slowly and gives the release, CLR at the full supply and the supply current. benches/cfgpor_ramp.sp ramps the supply from 0 V in 1 us and in 1000 us and gives the release, the time from the supply passing 0.5 V to CLR falling and the CLR edges after the release up to 10 us past the ramp. The release is where CLR falls through half the supply after it has first risen above 80% of it. Run the benches while you change the cell with
+
+    signoff sim signoff/cfgpor.toml cfgpor_dc
+    signoff sim signoff/cfgpor.toml cfgpor_ramp
+
+The table gives every corner of `signoff run signoff/cfgpor.toml` on 2026-12-21 (build/signoff/cfgpor/spec/values.csv). The specification is a release between 0.45 and 1.0 V, CLR below 0.1 V at the full supply, at most 10 uA, a pulse of at least 20 ns and no glitch.
+
+| Corner | Release, DC (V) | Release, 1 us ramp (V) | Release, 1000 us ramp (V) | Pulse, 1 us ramp (ns) | Current (uA) | Glitches, 1 and 1000 us |
+|---|---|---|---|---|---|---|
+| typ | 0.660 | 0.688 | 0.659 | 157 | 4.81 | 0, 0 |
+| slow_cold_high_r | 0.600 | 0.646 | 0.602 | 135 | 3.00 | 0, 0 |
+| slow_cold_low_r | 0.646 | 0.686 | 0.647 | 172 | 4.96 | 0, 0 |
+| slow_hot_high_r | 0.676 | 0.711 | 0.678 | 196 | 4.36 | 0, 0 |
+| slow_hot_low_r | 0.779 | 0.811 | 0.780 | 288 | 7.17 | 0, 0 |
+| fast_cold_high_r | 0.588 | 0.613 | 0.588 | 86 | 3.68 | 0, 0 |
+| fast_cold_low_r | 0.648 | 0.669 | 0.649 | 128 | 6.09 | 0, 0 |
+| fast_hot_high_r | 0.651 | 0.680 | 0.651 | 136 | 5.39 | 0, 0 |
+| fast_hot_low_r | 0.765 | 0.791 | 0.765 | 221 | 8.88 | 0, 0 |
+
+The release at typ is checked against a hand calculation in tests/cfgpor.test, from square-law fits of MD, MN1 and MP1 and the resistor's sheet resistance. On the schematic the bench gives 0.660 V, within 10% of the calculated 0.682 V, and 4.81 uA at the full supply against 4.88 uA for the supply over the resistor. The same test runs the bench with its edge swapped (CLR rising on a falling supply), which gives 0.546 V and falls outside that band.
+
 ### Write strobe
 
-A latch whose WE is high ignores CLR. The write strobe of every cfglatch_1 must therefore be held low for as long as CLR is high, which the test block does with a cfgmux2_1 whose S is CLR, whose SN is CLR through an inv_1, whose A0 is the strobe and whose A1 is the LO of a tie_1. That gate opens again as soon as CLR falls, so the driver of the strobe must be reset by the same CLR and must keep the strobe low until the configuration chain has been loaded. doc/block.md shows the gate in the tile and the test that simulates it.
+A latch whose WE is high ignores CLR. The write strobe of every cfglatch_1 must therefore be held low for as long as CLR is high, which the test block does with a cfgmux2_1 whose S is the CLR of its cfgpor_1, whose SN is that CLR through an inv_1, whose A0 is the strobe and whose A1 is the LO of a tie_1. That gate opens again as soon as CLR falls, so the driver of the strobe must be reset by the same CLR and must keep the strobe low until the configuration chain has been loaded. doc/block.md shows the gate in the tile and the test that simulates it.
 
 cfgsff_1 is a master-slave flip-flop with transmission gates and clocked feedback. Two inverters make the inverse clock cn and the buffered clock cp inside the cell, and an output inverter drives Q from the slave's storage node. It has no clear, because its content is shifted out before any write. A chain of cfgsff_1 holds without hold buffers: Q of one stage may drive D of the next through abutment, and the chain still shifts correctly when the clock of the second stage is up to 185 ps late at typ and 305 ps at slow (the sff_chain bench in `signoff run signoff/wo.toml`, against a specification of at least 50 ps).
 
@@ -130,7 +166,7 @@ The delay and transition medians are within their limit. The leakage state !A&Y 
 
 ## Test block
 
-`make block` places and routes wo_tile, a block of 16 cfgsff_1, 16 cfglatch_1, 4 cfgmux4_1, the write-strobe gate (cfgmux2_1, inv_1 and tie_1) and buffers on the strobe, the clear and the outputs, with taps and fill, in OpenROAD-flow-scripts with the project's platform wo-sg13g2 (block/platform/wo-sg13g2). It reads the views that `make` built and leaves build/block/6_final.odb and build/block/6_final.gds, which signoff's routed check judges: the block uses every row cell as it is drawn, and its GDS is clean in the kit's DRC and matches in LVS. Every step of the flow runs except antenna repair, which needs a diode cell: clock tree synthesis and design repair with buf_1 and buf_4, timing repair with pin swapping off, port buffering and tie insertion with tie_1. The netlist's buffers and multiplexers are dont-touch, and after the flow `make block` holds the routed database to the netlist instance by instance and pin by pin (scripts/routed.tcl). It also times the routed tile with OpenSTA at typ and slow. doc/block.md describes the tile, the platform, the flow steps and the results. `make study-chain` places and routes a chain of 256 cfgsff_1 with and without a clock tree (studies/chain), outside `make test`.
+`make block` places and routes wo_tile, a block of 16 cfgsff_1, 16 cfglatch_1, 4 cfgmux4_1, the write-strobe gate (cfgmux2_1, inv_1 and tie_1), a cfgpor_1 whose CLR clears the latches through a buf_4 and leaves the tile as its CLR output, and buffers on the strobe, the clear and the outputs, with taps and fill, in OpenROAD-flow-scripts with the project's platform wo-sg13g2 (block/platform/wo-sg13g2). It reads the views that `make` built and leaves build/block/6_final.odb and build/block/6_final.gds, which signoff's routed check judges: the block uses every row cell as it is drawn, and its GDS is clean in the kit's DRC and matches in LVS. Every step of the flow runs except antenna repair, which needs a diode cell: clock tree synthesis and design repair with buf_1 and buf_4, timing repair with pin swapping off, port buffering and tie insertion with tie_1. The netlist's buffers and multiplexers are dont-touch, and after the flow `make block` holds the routed database to the netlist instance by instance and pin by pin (scripts/routed.tcl). It also times the routed tile with OpenSTA at typ and slow. doc/block.md describes the tile, the platform, the flow steps and the results. `make study-chain` places and routes a chain of 256 cfgsff_1 with and without a clock tree (studies/chain), outside `make test`.
 
 ## Requirements
 
@@ -140,7 +176,7 @@ The project uses these tools where they are installed and copies none of their f
 |---|---|---|---|
 | Magic | 8.3.629 | /usr/local/bin/magic | recipes, .mag, GDS and LEF |
 | IHP SG13G2 kit | 0.3.0 | $PDK_ROOT/ihp-sg13g2 (PDK_ROOT is /opt/pdk) | Magic technology, device generators, rule values |
-| KLayout | 0.30.8 | /usr/local/bin/klayout | the kit's DRC deck |
+| KLayout | 0.30.8 | /usr/local/bin/klayout, and the `klayout` module of $PYTHON_EXE | the kit's DRC deck, and the rhigh layers of every GDS |
 | netgen | 1.5.321 | /usr/local/bin/netgen | LVS |
 | ngspice | 45 | /usr/local/bin/ngspice | simulation of extracted netlists |
 | tclsh | 8.6.16 with tcllib 2.0 and tcltest 2.5 | /usr/bin/tclsh | test suite, and tcllib's json for the kit's rule table |
@@ -163,7 +199,7 @@ On a fresh machine you need two commands:
 
 `make` builds every cell into build/. It runs one Magic batch job per cell, which writes build/gds/NAME.gds and build/mag/NAME.mag, and then runs `wo::views` over every cell, which writes build/lef/NAME.lef and build/cdl/NAME.cdl for each cell and the library views build/lef/wo.lef (the `dense7` SITE and every cell) and build/cdl/wo.cdl. `make extract` runs `signoff extract` for the netlists in build/extracted, and `make char` characterises them into build/lib. The last views are the Verilog models build/verilog/wo.v and the area report build/doc/area.md, which compares every cell with its nearest kit cell in the kit's LEF. Each job keeps its log in its own run folder (build/cells/NAME/magic.log, build/views/magic.log and build/char/NAME/CORNER/ngspice.log), and the last lines of a Magic log are printed when a job fails. `make char` runs as many ngspice sessions at a time as the machine has cores, or `JOBS` if you set it.
 
-`make test` runs the tcltest suite (tests/all.tcl), whose tests/magic.test drives `wo` in Magic batch sessions on copies of the project under build/tests/magic, then the build, the reference test on the kit's inverter (`make reference`), the tile test in Icarus Verilog (`make tile`), `make block` and then `signoff run signoff/wo.toml`, which checks drc, abutment, lvs, pex, lef and original on the built cells, simulates the benches in benches/ on the extracted cells at the typ and slow corners, judges the Liberty and Verilog views against fresh ngspice runs (logic, liberty and arcs), and checks the routed block (routed). signoff writes its report to build/signoff/wo/report.json. A whole run takes minutes.
+`make test` runs the tcltest suite (tests/all.tcl), whose tests/magic.test drives `wo` in Magic batch sessions on copies of the project under build/tests/magic, then the build, the reference test on the kit's inverter (`make reference`), the tile test in Icarus Verilog (`make tile`), `make block` and then `signoff run signoff/wo.toml`, which checks drc, abutment, lvs, pex, lef and original on the built cells, simulates the benches in benches/ on the extracted cells at the typ and slow corners, judges the Liberty and Verilog views against fresh ngspice runs (logic, liberty and arcs), and checks the routed block (routed). It then runs `signoff run signoff/cfgpor.toml`, which judges cfgpor_1 at its nine corners, and fails when either run fails. signoff writes its reports to build/signoff/wo/report.json and build/signoff/cfgpor/report.json. A whole run takes minutes.
 
 `make` and `make test` write only under build/. The committed views are changed by exactly one target:
 
@@ -192,7 +228,7 @@ A recipe starts with `wo::template dense7 -sites N`, which prints the site, rail
 | Command | What it does |
 |---|---|
 | `wo::template NAME ?-sites N? ?-psd yes\|no?` | loads templates/NAME.tcl, checks it against the kit's rules and prints its values, and with `-sites` (at least 1) draws the rails, NWell and pSD of a frame N sites wide |
-| `wo::device KIND -w W ?-l L? ?-ng N? ?-m M? ?-x X? ?-y Y? ?-sd D? ?-pitch P?` | draws one device (`nmos` and `pmos` through the kit generator, `nstack` and `pstack` as series stacks with uncontacted diffusion, `ptap` and `ntap`, which need `-l` and `-y`) and returns its gate, poly, source-drain and Activ boxes as a dict. Without `-x` the device is placed at the first free x of its band (section Placing devices). `-x` is the centre of the first gate, or the lower-left corner of a tap, `-m` the number of copies of an `nmos` or `pmos` side by side, `-sd` the distance from a gate centre to its contacts and `-pitch` the gate pitch of a stack |
+| `wo::device KIND -w W ?-l L? ?-ng N? ?-m M? ?-x X? ?-y Y? ?-sd D? ?-pitch P?` | draws one device (`nmos` and `pmos` through the kit generator, `nstack` and `pstack` as series stacks with uncontacted diffusion, `ptap` and `ntap`, which need `-l` and `-y`, and `rhigh`, section Resistors) and returns its gate, poly, source-drain and Activ boxes as a dict. Without `-x` the device is placed at the first free x of its band (section Placing devices). `-x` is the centre of the first gate, or the lower-left corner of a tap, `-m` the number of copies of an `nmos` or `pmos` side by side, `-sd` the distance from a gate centre to its contacts and `-pitch` the gate pitch of a stack |
 | `wo::cell NAME` | runs cells/NAME/layout.tcl, labels the ports, sets the LEF class, site and symmetry, and writes the .mag and GDS into build/ |
 | `wo::views ?NAME ...?` | writes the LEF and CDL of each named cell, or with no name of every cell with a recipe and the library views (section Views of one cell) |
 | `wo::char NAME ?-corner typ\|slow?` | characterises the extracted cell at one corner into build/lib/CORNER/NAME.lib (section Characterisation) |
@@ -226,6 +262,12 @@ The dict that `wo::device` returns holds these boxes, in um:
 | `activ` | one box over the Activ of every copy |
 | `copies` | one dict per copy with its own `gate`, `poly`, `sd` and `activ` (`nmos` and `pmos` only) |
 
+### Resistors
+
+`wo::device rhigh -l L -x X -y Y ?-w W? ?-m M?` draws M straight rhigh bars of width W (0.5 um by default, the least) and body length L through the kit's generator `sg13g2::rhigh_draw`, turned to run along the row. X is the left end of the poly heads and Y the bottom of the first bar, and further bars are stacked upwards at the least poly space of 0.18 um. The bars are left unjoined, so you wire them in series or in parallel with Metal1 between the contacts that the returned dict gives as `left` and `right` (one box per bar), next to `body` and `poly`. The poly must keep 0.565 um from each side of the frame, so that its EXTBlock keeps 0.31 um from a neighbour's pSD, and `-ng` must be 1. The schematic gives each bar as its own rhigh with `b=0`.
+
+Magic writes rhigh without EXTBlock (111/0) and nSD (7/0), so `wo::cell` runs scripts/rhigh_layers.py on every GDS it writes. The script adds both layers, equal to the resistor's pSD, over every PolyRes body, leaves a GDS without one unchanged, and removes the GDS and fails the command when a body has no pSD, when that pSD also covers Activ or when the file can't be read. The kit's DRC deck takes a body without nSD for an rppd and never applies the rhigh rules to it, so this step is needed for the DRC as well as for the device.
+
 ### Views of one cell
 
 `wo::views NAME ...` writes the views of each named cell from that cell alone: build/lef/NAME.lef, a LEF file with the cell's MACRO, and build/cdl/NAME.cdl, a copy of cells/NAME/NAME.cdl. It leaves build/lef/wo.lef and build/cdl/wo.cdl as they are, because only `wo::views` with no name (the run that `make` makes) writes the library views. Every name is checked first, and a name without a recipe or without its build/mag/NAME.mag stops the command before it writes anything. In a session where `wo::cell` built the cell, the views are written from the cell in memory, which is what `wo::cell` saved:
@@ -243,14 +285,14 @@ The Verilog model and the datasheet of a cell are not written by `wo::views` yet
 | templates/ | row templates (dense7.tcl) | yes |
 | cells/NAME/ | layout.tcl (recipe), NAME.cdl (hand-written schematic), NAME.v (functional model), char.tcl (arcs to characterise) | yes |
 | cells/nearest.tcl | the nearest kit cells of each cell and its area target | yes |
-| scripts/ | the Magic batch script that `make` runs, and the scripts for characterisation, the reference test, the Verilog models, the area report and the delay table | yes |
-| benches/ | ngspice decks that `signoff run` simulates on the extracted cells | yes |
+| scripts/ | the Magic batch script that `make` runs, the rhigh layer step of the GDS, and the scripts for characterisation, the reference test, the Verilog models, the area report and the delay table | yes |
+| benches/ | ngspice decks that `signoff run` simulates on the extracted cells, among them the supply sweep and ramps of cfgpor_1 | yes |
 | block/ | the test block wo_tile (netlist, SDC, ORFS configuration and timing script) and the ORFS platform wo-sg13g2 | yes |
 | studies/template/ | the row template study that `make study` runs | yes |
 | lef/ | wo.lef, written only by `make update-views` | yes |
 | lib/ | wo_typ_1p20V_25C.lib and wo_slow_1p08V_125C.lib, written only by `make update-views` | yes |
 | verilog/ | wo.v, written only by `make update-views` | yes |
-| signoff/ | wo.toml, the locked limits files and the pending list | yes |
+| signoff/ | wo.toml and cfgpor.toml, their locked limits files and the pending list | yes |
 | tests/ | tcltest files, with their own inputs in cases/, inputs taken from elsewhere in fixtures/ and fault patches in faults/ | yes |
 | doc/ | the row template (template.md), the area report (area.md, written only by `make update-views`), the test block (block.md), the design review table (design_review.rst) and the CI times (ci.md) | yes |
 | build/ | everything that is built | never |
@@ -290,10 +332,11 @@ Everything that is not built or not met yet is listed in signoff/pending, one ro
 | tie_1 | 4 sites, 1.92 x 2.94 um, 5.6448 um2, 38.9% of sg13g2_tiehi and sg13g2_tielo together (no target) | the same |
 | buf_1 | 4 sites, 1.92 x 2.94 um, 5.6448 um2, 77.8% of sg13g2_buf_1 (no target) | the same |
 | buf_4 | 8 sites, 3.84 x 2.94 um, 11.2896 um2, 77.8% of sg13g2_buf_4 (no target) | the same |
+| cfgpor_1 | 70 sites, 33.60 x 2.94 um, 98.784 um2, no kit cell. Release from 0.588 to 0.811 V and at most 8.88 uA over nine corners | the same, and `signoff run signoff/cfgpor.toml` on 2026-12-21 |
 | late clock that a cfgsff_1 chain tolerates | 185 ps at typ, 305 ps at slow | `signoff run signoff/wo.toml`, figure sff_chain.skew_ps |
 | tap pitch | 84 sites clean, 85 sites LU.a | `make study` |
-| transients per deck | cfglatch_1 757 at typ and 754 at slow, cfgmux4_1 880, cfgsff_1 510 and 507, cfgmux2_1 245, inv_1 52, tie_1 1, buf_1 52, buf_4 52 (counted at most 1,185, 880, 930, 245, 52, 1, 52 and 52, ceiling 1,300) | `make char` on 2026-12-20 |
-| wo_tile, routed | 252 instances, core 41.76 x 41.16 um at 57% utilisation, DRC clean and LVS matched; chain hold slack 0.190 ns at typ and 0.305 ns at slow through a clock tree of three buf_4, with 0.003 ns of skew at typ and no hold buffer | `make block` and `signoff run`, doc/block.md |
+| transients per deck | cfglatch_1 757 at typ and 754 at slow, cfgmux4_1 880, cfgsff_1 510 and 507, cfgmux2_1 245, inv_1 52, tie_1 1, buf_1 52, buf_4 52, cfgpor_1 1 (counted at most 1,185, 880, 930, 245, 52, 1, 52, 52 and 1, ceiling 1,300) | `make char` on 2026-12-21 |
+| wo_tile, routed | 261 instances with cfgpor_1, core 44.16 x 41.16 um at 60% utilisation, DRC clean and LVS matched; chain hold slack 0.190 ns at typ and 0.306 ns at slow through a clock tree of three buf_4, with 0.003 ns of skew at typ and no hold buffer | `make block` and `signoff run` on 2026-12-21, doc/block.md |
 
 The main delay of each cell with an arc at typ is given below next to the same arc of its nearest kit cell, at the kit's second slew (96.6 ps) and a 10 fF load, interpolated in each table. The table is the output of `tclsh scripts/delays.tcl lib/wo_typ_1p20V_25C.lib` with the kit's typ Liberty, for the Liberty that `make char` wrote on 2026-12-20 and that is committed in lib/.
 

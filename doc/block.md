@@ -1,6 +1,6 @@
 # Test block wo_tile
 
-wo_tile is the block in which the library is placed and routed. A chain of 16 cfgsff_1 shifts CFG_IN to CFG_OUT on the rising edge of CLK. Sixteen cfglatch_1 copy the chain while the write strobe WE is high and are cleared while CLR is high. Their Q and QN drive the select pairs of four cfgmux4_1, four latches per multiplexer, and the multiplexers route eight tile inputs to four tile outputs. A gate holds the latches' strobe low for as long as CLR is high, and buffers drive the strobe, the clear and the tile's outputs. The netlist is hand-written structural Verilog in block/wo_tile/wo_tile.v, and block/wo_tile/constraint.sdc holds its timing.
+wo_tile is the block in which the library is placed and routed. A chain of 16 cfgsff_1 shifts CFG_IN to CFG_OUT on the rising edge of CLK. Sixteen cfglatch_1 copy the chain while the write strobe WE is high and are cleared while the CLR of the power-on clear cfgpor_1 is high. Their Q and QN drive the select pairs of four cfgmux4_1, four latches per multiplexer, and the multiplexers route eight tile inputs to four tile outputs. A gate holds the latches' strobe low for as long as CLR is high, and buffers drive the strobe, the clear and the tile's outputs. The netlist is hand-written structural Verilog in block/wo_tile/wo_tile.v, and block/wo_tile/constraint.sdc holds its timing.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -8,13 +8,13 @@ wo_tile is the block in which the library is placed and routed. A chain of 16 cf
 | CFG_IN | input | serial configuration data into shift_0 |
 | CFG_OUT | output | serial data out of shift_15 through cfg_buffer, whose input is also the D of bit_15 |
 | WE | input | write strobe of the select latches, passed to them while CLR is low |
-| CLR | input | clear of the select latches, which also holds their strobe low |
+| CLR | output | the power-on clear, high until the supply passes cfgpor_1's release voltage. The driver of WE must be reset by it |
 | IN[7:0] | input | routing inputs. Multiplexer route_j takes IN[2j] to IN[2j+3], modulo 8 |
 | OUT[3:0] | output | routing outputs, OUT[j] from route_j through out_buffer_j |
 
 Latch bit_i takes the Q of shift_i, and route_j takes its selects S0 to S3 (and S0N to S3N) from bit_4j to bit_4j+3.
 
-A latch whose WE is high ignores CLR, and two of its multiplexer's selects can then be asserted together. The latches therefore take their strobe from the gate we_gate, a cfgmux2_1 whose S is CLR and whose SN is CLR inverted by the inv_1 clr_inverter. It passes the WE port (A0) while CLR is low and the LO output of the tie_1 tie (A1) while CLR is high. The HI output of tie is left open. The buf_4 we_buffer drives the gated strobe to the WE pins of all 16 latches, and the buf_4 clr_buffer drives CLR to their CLR pins. Each cfgmux4_1 drives its tile output through a buf_1, and so does shift_15.
+The cfgpor_1 por drives the net por_clr. The buf_4 clr_buffer drives it to the CLR pins of the 16 latches, and the buf_1 clr_out_buffer to the CLR port. A latch whose WE is high ignores CLR, and two of its multiplexer's selects can then be asserted together. The latches therefore take their strobe from the gate we_gate, a cfgmux2_1 whose S is por_clr and whose SN is por_clr inverted by the inv_1 clr_inverter. It passes the WE port (A0) while CLR is low and the LO output of the tie_1 tie (A1) while CLR is high. The HI output of tie is left open. The buf_4 we_buffer drives the gated strobe to the WE pins of all 16 latches. Each cfgmux4_1 drives its tile output through a buf_1, and so does shift_15.
 
 The gate holds the strobe low only while CLR is high. You must still reset the driver of WE together with the latches and keep WE low from the falling edge of CLR until the configuration chain has been loaded, because the gate passes a WE that is still high as soon as CLR falls.
 
@@ -24,13 +24,13 @@ The gate holds the strobe low only while CLR is high. You must still reset the d
 
 | Check | What must hold |
 |---|---|
-| clear | With WE high from time 0 and ones shifted into the chain, every Q is low while CLR is high. |
-| write | After a clear with WE low, the pattern 0100 0001 1000 0010 (bit 15 to bit 0) is shifted in, and after a pulse on WE with CLR low every Q equals its chain bit. |
+| clear | With WE high from time 0 and ones shifted into the chain while cfgpor_1's model holds CLR high (its first 500 ns), every Q is low and the CLR port is high. |
+| write | With WE taken low before CLR falls, every Q is still low after CLR falls. Then the pattern 0100 0001 1000 0010 (bit 15 to bit 0) is shifted in, and after a pulse on WE with CLR low every Q equals its chain bit. |
 | route | With that pattern, OUT[3:0] follows IN[0], IN[4], IN[5] and IN[1] for two complementary input words. |
 
 The script then applies tests/faults/wo_tile_gate_swap.patch to a copy of the netlist in build/tile/planted, which exchanges A0 and A1 of we_gate, and runs the same testbench on it. The copy must fail the clear check, and the script reports that it was caught. Each check is printed with its result as a line that begins with `tile:`.
 
-The script fails with a one-line reason when iverilog, vvp, timeout or patch is missing, when a cell of the netlist has no module in verilog/wo.v, when the compile fails, when a check fails, prints no result or prints a result line that does not parse, when the testbench reaches its end time of 2 us or a tool runs longer than 60 s, and when the planted copy passes the clear check. To try models that are not yet in verilog/wo.v, give a model file of your own as the argument (`tclsh scripts/tile.tcl build/tile/models.v`). The script reads it before it empties build/tile.
+The script fails with a one-line reason when iverilog, vvp, timeout or patch is missing, when a cell of the netlist has no module in verilog/wo.v, when the compile fails, when a check fails, prints no result or prints a result line that does not parse, when the testbench reaches its end time of 5 us or a tool runs longer than 60 s, and when the planted copy passes the clear check. To try models that are not yet in verilog/wo.v, give a model file of your own as the argument (`tclsh scripts/tile.tcl build/tile/models.v`). The script reads it before it empties build/tile.
 
 ## Running the flow
 
@@ -44,7 +44,8 @@ The platform reads the kit's technology LEF from $PDK_ROOT, and the wire parasit
 | row values | template.tcl | reads templates/dense7.tcl once for the track, tap and power scripts |
 | tracks | make_tracks.tcl | Metal1 every 0.42 um from 0 and Metal2 every 0.48 um from 0.24 um, read from templates/dense7.tcl. The layers above come from the kit platform's make_tracks.tcl |
 | taps | tapcell.tcl | tap_1 at both ends of every row and in a checkerboard whose taps in one row stay within `tap_sites` (84 sites) of the template. Without the end taps, a PMOS at the end of a row lacks its NWell enclosure (NW.c) |
-| power | pdn.tcl | Metal1 followpins as wide as the template's rails (0.26 um), joined to Metal4 straps 1.0 um wide every 12 um, which carry the VDD and VSS pins |
+| power | pdn.tcl | Metal1 followpins as wide as the template's rails (0.26 um), joined to Metal4 straps 1.0 um wide every 12 um, which carry the VDD and VSS pins. A global connection puts the `sub` pin of cfgpor_1 on VSS |
+| substrate ties | sub_tie.tcl | a Metal1 strap from each cfgpor_1 `sub` pin to its VSS rail, added before global routing (PRE_GLOBAL_ROUTE_TCL). The substrate joins them through the taps as well, but the flow's power grid check follows metal only and fails on a pin it can't reach |
 | fill | config.mk | fill_4, fill_2 and fill_1 as FILL_CELLS |
 | buffers and ties | config.mk | buf_1 and buf_4 for the clock tree (CTS_BUF_LIST), buf_1 as the least buffer (MIN_BUF_CELL_AND_PORTS), tie_1 HI and LO for ties |
 | pin swapping | config.mk | SKIP_PIN_SWAP, so that timing repair never exchanges a multiplexer's data pin with its select |
@@ -73,14 +74,14 @@ The followpins must stay as wide as the rails. The wide_followpins fault in sign
 
 ## Results
 
-The figures come from the `make block` run of 2026-12-20 at 22:55 UTC, on the tree of the commit that adds buf_1 and buf_4 to the tile.
+The figures come from the `make block` run of 2026-12-21 at 01:14 UTC, on the tree of the commit that adds cfgpor_1 to the tile.
 
 | Figure | Value |
 |---|---|
-| die | 46.36 x 46.36 um |
-| core | 41.76 x 41.16 um, 1718.8 um2, 14 rows of 87 sites |
-| utilisation | 57% (982.2 um2 of cells and taps, fill cells not counted) |
-| instances | 252 |
+| die | 49.01 x 49.01 um |
+| core | 44.16 x 41.16 um, 1817.6 um2, 14 rows of 92 sites |
+| utilisation | 60% (1086.6 um2 of cells and taps, fill cells not counted) |
+| instances | 261 |
 
 | Cell | Instances | Of them added by the flow |
 |---|---|---|
@@ -88,16 +89,17 @@ The figures come from the `make block` run of 2026-12-20 at 22:55 UTC, on the tr
 | cfglatch_1 | 16 | |
 | cfgmux4_1 | 4 | |
 | cfgmux2_1 | 1 | |
+| cfgpor_1 | 1 | |
 | inv_1 | 1 | |
 | tie_1 | 1 | |
 | buf_4 | 6 | 4: three clock buffers and one clock dummy load |
-| buf_1 | 6 | 1: the port buffer of CFG_IN |
+| buf_1 | 7 | 1: the port buffer of CFG_IN |
 | tap_1 | 44 | 44 |
-| fill_4 | 114 | 114 |
-| fill_2 | 23 | 23 |
-| fill_1 | 20 | 20 |
+| fill_4 | 109 | 109 |
+| fill_2 | 27 | 27 |
+| fill_1 | 28 | 28 |
 
-Design repair and timing repair found nothing to mend. Port buffering left the ports that reach a dont-touch buffer or multiplexer alone, and CLK went to the clock tree, so only CFG_IN got a port buffer. The netlist check of that run passed: every one of the 46 instances of the netlist was there with its cell, and 140 input pins and 17 ports led back to their drivers in the netlist.
+cfgpor_1 is 70 sites wide, so the flow's 45% core utilisation gave a core of 92 sites instead of 87. Design repair and timing repair found nothing to mend. Port buffering left the ports that reach a dont-touch buffer or multiplexer alone, and CLK went to the clock tree, so only CFG_IN got a port buffer. The netlist check of that run passed.
 
 ![Placement of wo_tile](block_placement.png)
 
@@ -105,14 +107,14 @@ The picture is ORFS's final placement image from that run, which `make update-bl
 
 ## Timing
 
-block/wo_tile/timing.tcl runs OpenSTA on the routed netlist with the flow's parasitics (6_final.spef) and the library's Liberty of one corner, with the clock propagated through the tree. The SDC clocks the chain at 10 ns with 2 ns of input and output delay at CFG_IN and CFG_OUT, and bounds every path from IN to OUT to 2 ns. WE and CLR are not timed, because nothing in the tile makes them yet. timing.tcl also prints the largest slew at the 16 latch WE and CLR pins, on lines that begin with `we slew` and `clr slew`, and OpenSTA's clock latency and skew reports.
+block/wo_tile/timing.tcl runs OpenSTA on the routed netlist with the flow's parasitics (6_final.spef) and the library's Liberty of one corner, with the clock propagated through the tree. The SDC clocks the chain at 10 ns with 2 ns of input and output delay at CFG_IN and CFG_OUT, and bounds every path from IN to OUT to 2 ns. WE and CLR are not timed, because nothing in the tile makes WE, and CLR falls once, as the supply comes up. timing.tcl also prints the largest slew at the 16 latch WE and CLR pins, on lines that begin with `we slew` and `clr slew`, and OpenSTA's clock latency and skew reports.
 
 | Corner | Chain setup slack | Chain hold slack | Worst setup slack of the tile | Clock insertion delay | Clock skew | Slew at the WE pins | Slew at the CLR pins |
 |---|---|---|---|---|---|---|---|
-| typ | 9.684 ns | 0.190 ns | 1.760 ns (IN[6] to OUT[2]) | 0.185 to 0.187 ns | 0.003 ns | 0.109 ns | 0.062 ns |
-| slow | 9.473 ns | 0.305 ns | 1.631 ns (IN[6] to OUT[2]) | 0.273 to 0.276 ns | 0.004 ns | 0.166 ns | 0.095 ns |
+| typ | 9.676 ns | 0.190 ns | 1.771 ns (IN[4] to OUT[1]) | 0.186 to 0.188 ns | 0.003 ns | 0.109 ns | 0.063 ns |
+| slow | 9.459 ns | 0.306 ns | 1.648 ns (IN[4] to OUT[1]) | 0.274 to 0.278 ns | 0.004 ns | 0.166 ns | 0.097 ns |
 
-These are the values that OpenSTA printed in build/block/timing_typ.rpt and timing_slow.rpt. The insertion delay is the rising clock's network latency to the 16 flip-flops, and the skew the spread of those latencies. The clock tree is two levels of buf_4, one at the root and one for each half of the chain. The worst chain hold path is shift_1 to shift_2 at typ. Its clock-to-Q delay of 0.283 ns was checked by hand against the cfgsff_1 table in lib/wo_typ_1p20V_25C.lib: at the clock slew of 0.040 ns and the 14 fF that OpenSTA gives at shift_1/Q, the table gives 0.285 ns. Hold is met with no hold buffer at both corners.
+These are the values that OpenSTA printed in build/block/timing_typ.rpt and timing_slow.rpt. The insertion delay is the rising clock's network latency to the 16 flip-flops, and the skew the spread of those latencies. The clock tree is two levels of buf_4, one at the root and one for each half of the chain. The worst chain hold path is shift_14 to shift_15 at typ. Its clock-to-Q delay of 0.284 ns was checked against the cfgsff_1 table in lib/wo_typ_1p20V_25C.lib by a bilinear interpolation written apart from OpenSTA: at the clock slew of 0.039 ns and the 14 fF that OpenSTA gives at shift_14/Q, the table gives 0.284 ns. Hold is met with no hold buffer at both corners.
 
 ## A long chain
 
