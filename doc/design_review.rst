@@ -86,7 +86,7 @@ Findings of the design review
 Findings of the review of the plan's changes
 --------------------------------------------
 
-This review worked cases through cfgpor_1, the flow of wo_tile once the library has buffers, and the comparison with the kit's cells. None of the parts that its rows need is built yet, and each row names the keys in signoff/pending that keep it open.
+This review worked cases through cfgpor_1, the flow of wo_tile once the library has buffers, and the comparison with the kit's cells. Each row gives the run that covers it, and a row whose part is not built yet names the keys in signoff/pending that keep it open.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ This review worked cases through cfgpor_1, the flow of wo_tile once the library 
      - The five corners of cfgpor_1 paired cold with a high rhigh and hot with a low one. The kit's rhigh corners (1020, 1360 and 1700 ohm/sq) are independent of its MOS corners, and a low resistor raises the release. A cfgpor_1 trimmed to release at 0.98 V at ss, -40 C and res_wcs was estimated to release at 1.02 to 1.05 V on the same die with res_bcs. That is over the 1.0 V limit and close to the 1.08 V supply, at which CLR would never fall.
      - high
      - cfgpor_1 is simulated at typ and at all eight pairings of ss and ff, -40 C and 125 C, and res_wcs and res_bcs.
-     - ``signoff run signoff/cfgpor.toml`` of 2026-12-21 runs the DC and ramp benches at the nine corners, and release_dc and release_ramp hold at all of them. The low resistor raises the release at every MOS corner, by up to 0.11 V (slow_hot_low_r against slow_hot_high_r). tests/cfgpor.test holds the bench's release at typ on the schematic (0.660 V) within 10% of a hand calculation from the diode's, mirror's, load's and resistor's equations (0.682 V).
+     - ``signoff run signoff/cfgpor.toml`` of 2026-12-21 runs the DC and ramp benches at the nine corners, and release_dc and release_ramp hold at all of them. The low resistor raises the release at every MOS corner, by up to 0.11 V (fast_hot_low_r against fast_hot_high_r). tests/cfgpor.test holds the bench's release at typ on the schematic (0.660 V) within 10% of a hand calculation from the diode's, mirror's, load's and resistor's equations (0.682 V).
    * - 15
      - With timing-driven placement turned back on, ORFS's ``remove_buffers`` deletes every buffer of the structural netlist, among them the CLR and WE buffers and the routing output buffers. Either buf_4 disappears from the block and routed fails, or clock tree synthesis places a buf_4 in the clock tree and routed passes on a changed design in which cfgpor_1 alone drives CLR.
      - high
@@ -139,7 +139,7 @@ A second review of the plan, which is not part of *Design review of the wo plan*
    * - 1
      - Nothing in the tile keeps WE low at power-up, and CLR does not clear a latch while WE is high. If the driver of the write strobe comes up high, the latches are transparent, CLR has no effect, and random bits can assert two selects of a cfgmux4_1.
      - cfglatch_1 is specified for CLR with WE low, and its ``legal`` statement excludes CLR and WE high together. The tile must hold WE low while CLR is high, for example with a cfgmux2_1 whose select is CLR and whose other input is tie_1 LO, and the driver of the strobe must be reset with the latches, because a gate on CLR alone opens again when CLR falls. The user guide states that the strobe must stay low from the falling edge of CLR until the chain is loaded.
-     - The case holds for cfglatch_1: the stretch row clear_with_strobe_high of the latch_clear bench shows Q staying high through CLR while WE is high, on the extracted netlist at typ and slow. The user guide (wo cell library, section Cells) states the rule, and the ``legal`` statement of cfglatch_1 in signoff/wo.toml excludes CLR and WE together. signoff logic passes on cfglatch_1 under that statement at typ and slow. wo_tile holds the latches' WE low while CLR is high through a cfgmux2_1 whose select is CLR and whose other input is tie_1 LO. The tile test (``make tile``, *Test block wo_tile*, section "Simulation of the tile") simulates the netlist with verilog/wo.v in Icarus Verilog: with the WE port held high from time 0, a clear leaves every latch's Q low, and a write after a clear with WE low loads the chain. The wo_tile_gate_swap fault, which exchanges the gate's two inputs in a copy of the netlist, fails the clear check, and the script fails unless it does. The routed tile holds the gate (signoff routed). Not built yet: cfgpor_1, which drives CLR in the finished tile, and buf_4, which is to drive the gated strobe (``library:block:wo_tile``, ``library:cell:cfgpor_1``, ``library:cell:buf_4``).
+     - The case holds for cfglatch_1: the stretch row clear_with_strobe_high of the latch_clear bench shows Q staying high through CLR while WE is high, on the extracted netlist at typ and slow. The user guide (wo cell library, section Cells) states the rule, and the ``legal`` statement of cfglatch_1 in signoff/wo.toml excludes CLR and WE together. signoff logic passes on cfglatch_1 under that statement at typ and slow. wo_tile holds the latches' WE low while CLR is high through a cfgmux2_1 whose select is CLR and whose other input is tie_1 LO. The tile test (``make tile``, *Test block wo_tile*, section "Simulation of the tile") simulates the netlist with verilog/wo.v in Icarus Verilog: with the WE port held high from time 0, a clear leaves every latch's Q low, and a write after a clear with WE low loads the chain. The wo_tile_gate_swap fault, which exchanges the gate's two inputs in a copy of the netlist, fails the clear check, and the script fails unless it does. The routed tile holds the gate (signoff routed). In the tile of 2026-12-21 the gate's select is the CLR of the tile's cfgpor_1, a buf_4 drives the gated strobe, and the tile test loads the chain while cfgpor_1's model holds CLR high and takes WE low before CLR falls.
    * - 2
      - The latches_cleared row of the power-up bench can pass with CLR not connected to the latches at all. A latch started at 1 while the supply is at 0 V cannot keep the 1, and as the supply rises it may settle at 0 through its own imbalance.
      - The bench must bias each latch towards 1 during the ramp. It must also include a control run with the CLR of the latches tied low, which must end with all four Q high.
