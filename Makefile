@@ -18,7 +18,7 @@ LIBRARY_slow = wo_slow_1p08V_125C
 CORNERS = typ slow
 LIBRARIES = $(foreach corner,$(CORNERS),build/lib/$(LIBRARY_$(corner)).lib)
 
-.PHONY: all cells extract char char-cells views update-views update-block-picture block test test-tcl reference tile signoff study clean
+.PHONY: all cells extract char char-cells views update-views update-block-picture block test test-tcl reference tile substrate signoff study clean
 .DELETE_ON_ERROR:
 
 all: cells extract char views
@@ -108,7 +108,7 @@ update-views: views
 update-block-picture: build/block/6_final.odb
 	cp $(BLOCK_WORK)/reports/wo-sg13g2/wo_tile/base/final_placement.webp.png doc/block_placement.png
 
-test: test-tcl all reference tile block signoff
+test: test-tcl all reference tile block substrate signoff
 
 test-tcl:
 	$(TCLSH) tests/all.tcl
@@ -123,6 +123,10 @@ reference:
 # gate, and a copy of the netlist with the gate's inputs exchanged
 tile:
 	@$(TCLSH) scripts/tile.tcl
+
+# Two cfgpor_1 in the substrate test block, through the kit's KLayout LVS
+substrate: build/gds/cfgpor_1.gds
+	@$(TCLSH) substrate/run.tcl
 
 # Both configurations run, and either one's failure fails the target
 signoff: all block

@@ -9,8 +9,9 @@ Bhigh high 0 V=0.8*v(vdd)
 .control
 run
 
-* release: CLR falls through half the supply after it first reached 80% of it
-let asserted = v(clr) gt v(high)
+* release: CLR falls through half the supply after it first stood above 80%
+* of a supply of at least 0.3 V, below which the cells do not switch
+let asserted = (v(clr) gt v(high)) * (v(vdd) gt 0.3)
 let set_v = vecmin(v(vdd) + (1 - asserted) * 1e3)
 meas dc release_v find v(vdd) when v(clr)=v(half) fall=1 from=$&set_v
 

@@ -11,8 +11,9 @@ Bhigh high 0 V=0.8*v(vdd)
 .control
 run
 
-* release: CLR falls through half the supply after it first reached 80% of it
-let asserted = v(clr) gt v(high)
+* release: CLR falls through half the supply after it first stood above 80%
+* of a supply of at least 0.3 V, below which the cells do not switch
+let asserted = (v(clr) gt v(high)) * (v(vdd) gt 0.3)
 let t_set = vecmin(time + (1 - asserted) * 1e3)
 meas tran t_release when v(clr)=v(half) fall=1 from=$&t_set
 meas tran release_v find v(vdd) at=$&t_release

@@ -3,7 +3,7 @@ Design review
 
 The wo cells and their build follow the plan as it was changed after *Design review of the wo plan*. The first part of that review found thirteen ways in which the first plan failed. Its section "Review of the plan's changes for the rest of the core" then worked cases through the parts that are still to be built, and found five more, numbered 14 to 18. The first two tables give each finding with the fix that the plan now carries and with what in this project covers it or will cover it.
 
-This release contains tap_1, fill_1, fill_2, fill_4, cfglatch_1, cfgmux4_1, cfgsff_1, cfgmux2_1, inv_1, tie_1, buf_1, buf_4 and cfgpor_1, the dense7 template with its DRC study, the area report against the kit's cells, the Liberty views at typ and slow with the Verilog models, the routed test block wo_tile, ``signoff run signoff/wo.toml`` with the drc, abutment, lvs, pex, lef, original, routed, logic, liberty and arcs checks on the built cells and the benches of the project, and ``signoff run signoff/cfgpor.toml``, which judges cfgpor_1 at its nine corners. ``wo::template`` holds the row values to the kit's rule table each time it reads a template, and refuses a set that breaks one of its limits. Where the test of a row does not exist yet, the row says so and names the key in signoff/pending that keeps it open.
+This release contains tap_1, fill_1, fill_2, fill_4, cfglatch_1, cfgmux4_1, cfgsff_1, cfgmux2_1, inv_1, tie_1, buf_1, buf_4 and cfgpor_1, the dense7 template with its DRC study, the area report against the kit's cells, the Liberty views at typ and slow with the Verilog models, the routed test block wo_tile, ``signoff run signoff/wo.toml`` with the drc, abutment, lvs, pex, lef, original, routed, logic, liberty and arcs checks on the built cells and the benches of the project, ``signoff run signoff/cfgpor.toml``, which judges cfgpor_1 at its nine corners, and the substrate test block with ``make substrate``. ``wo::template`` holds the row values to the kit's rule table each time it reads a template, and refuses a set that breaks one of its limits. Where the test of a row does not exist yet, the row says so and names the key in signoff/pending that keeps it open.
 
 Findings of the design review
 -----------------------------
@@ -21,12 +21,12 @@ Findings of the design review
      - cfgpor_1 raised CLR, but no cell had a CLR input. The latches powered up at random, and in 11 of the 16 states of four select latches a cfgmux4_1 had two selects asserted, which shorts two routing nets (about 120 uA per mux at typ).
      - high
      - cfglatch_1 has a CLR input that forces Q low and QN high, and CLR reaches every latch through buf_4. cfgsff_1 has no clear, because its content is shifted out before any write.
-     - signoff lvs of cfglatch_1 against its CDL, which has the CLR port and names the storage node ``store``. The cfglatch_1_store_cut fault in signoff/wo.toml, which lvs catches. The latch_clear bench in signoff/wo.toml, whose rows latch_loads, latch_clears and latch_clears_qn hold a clear with WE low on the extracted netlist at typ and slow. signoff logic, liberty and arcs pass on cfglatch_1 at typ and slow, with CLR as the clear of its Liberty latch group and arcs from CLR to Q and QN. Not built yet: the power-up bench with its rows latches_cleared, control_latches_set and powerup_current at the corners of cfgpor_1 (``library:bench:cfgpor_powerup``, ``cfgpor:spec:latches_cleared``, ``cfgpor:spec:control_latches_set``, ``cfgpor:spec:powerup_current``).
+     - signoff lvs of cfglatch_1 against its CDL, which has the CLR port and names the storage node ``store``. The cfglatch_1_store_cut fault in signoff/wo.toml, which lvs catches. The latch_clear bench in signoff/wo.toml, whose rows latch_loads, latch_clears and latch_clears_qn hold a clear with WE low on the extracted netlist at typ and slow. signoff logic, liberty and arcs pass on cfglatch_1 at typ and slow, with CLR as the clear of its Liberty latch group and arcs from CLR to Q and QN. The cfgpor_powerup bench of signoff/cfgpor.toml (cfgpor_1, buf_4, four cfglatch_1 biased towards 1 and one cfgmux4_1, all extracted) holds latches_cleared, control_latches_set and powerup_current at all nine corners of cfgpor_1 and both ramps in ``signoff run signoff/cfgpor.toml`` of 2026-12-21: no latch is set when CLR falls, all four control latches are, and the supply draws at most 9.05 uA 1 us later (fast_hot_low_r, 1 us ramp).
    * - 2
      - The kit's run_lvs.py exits 0 when the netlists differ, because the deck only writes "Netlists don't match" to its log. ``make substrate`` would pass a mismatch, and neither substrate fault would be caught.
      - high
      - ``make substrate`` passes only on the log line saying that the netlists match. A missing log or lvsdb and any other outcome fail, and ``--ignore_top_ports_mismatch`` is never passed.
-     - Not built yet: the substrate test block, its two faults and the tcltest cases for a mismatch log, a truncated log and no log (``library:substrate:substrate_top``, ``library:fault:substrate_global_sub``, ``library:fault:substrate_label``).
+     - ``make substrate`` runs run_lvs.py in deep mode on substrate_top (two cfgpor_1 in por_pair, an NTap and a PTap labelled ``sub``) and passes on the match line of the deck's log alone. tests/substrate.test holds the verdict to a matching log (pass), a mismatch log, a log cut before its verdict, a log with the match line twice, no log and no lvsdb (each a failure). The faults substrate_global_sub and substrate_label of signoff/cfgpor.toml both make it print that the netlists do not match, and ``signoff run signoff/cfgpor.toml`` of 2026-12-21 finds both caught.
    * - 3
      - cfgpor_1 was to be simulated only at tt 25 C and ss 125 C. A diode stack's release moves by 356 mV across ss and ff at -40 C and 125 C, so a design that passed both planned corners did not release at 1.08 V and -40 C.
      - high
@@ -143,4 +143,4 @@ A second review of the plan, which is not part of *Design review of the wo plan*
    * - 2
      - The latches_cleared row of the power-up bench can pass with CLR not connected to the latches at all. A latch started at 1 while the supply is at 0 V cannot keep the 1, and as the supply rises it may settle at 0 through its own imbalance.
      - The bench must bias each latch towards 1 during the ramp. It must also include a control run with the CLR of the latches tied low, which must end with all four Q high.
-     - The case holds for cfglatch_1. In a scratch deck run with ``signoff sim`` on the extracted netlist, four latches started at 1 with ``.ic`` on ``store``, with WE, CLR and D low and the supply ramped from 0 V over 1000 us, all ended with Q low (5.1e-8 V at typ, 5.5e-7 V at slow). The started 1 drains within the first microsecond, and the bit then follows the leakage of D through the closed gate (with D high all four ended high). The latch_ramp bench in signoff/wo.toml feeds 1 nA into every ``store`` until after the ramp, about 25 times the least current that held a control latch high at slow in a sweep of ``ibias``. Its rows ramp_control and ramp_control_d1 (CLR tied low, Q must end high) and ramp_cleared and ramp_cleared_d1 (CLR high until after the ramp, Q must end low) hold at typ and slow, and the latch_ramp_no_bias fault, which removes the current, is caught by ramp_control. The locked limits of cfgpor_1 give the power-up bench the control row control_latches_set, which needs all four Q high. Not built yet: the power-up bench with cfgpor_1, which must take the same bias (``library:bench:cfgpor_powerup``).
+     - The case holds for cfglatch_1. In a scratch deck run with ``signoff sim`` on the extracted netlist, four latches started at 1 with ``.ic`` on ``store``, with WE, CLR and D low and the supply ramped from 0 V over 1000 us, all ended with Q low (5.1e-8 V at typ, 5.5e-7 V at slow). The started 1 drains within the first microsecond, and the bit then follows the leakage of D through the closed gate (with D high all four ended high). The latch_ramp bench in signoff/wo.toml feeds 1 nA into every ``store`` until after the ramp, about 25 times the least current that held a control latch high at slow in a sweep of ``ibias``. Its rows ramp_control and ramp_control_d1 (CLR tied low, Q must end high) and ramp_cleared and ramp_cleared_d1 (CLR high until after the ramp, Q must end low) hold at typ and slow, and the latch_ramp_no_bias fault, which removes the current, is caught by ramp_control. The locked limits of cfgpor_1 give the power-up bench the control row control_latches_set, which needs all four Q high. The cfgpor_powerup bench of signoff/cfgpor.toml takes a bias of 100 nA into every ``store`` while CLR is high, because the 1 nA of latch_ramp left the control latches low at ff and 125 C in a 1 us ramp. Its control run, with the latches' CLR tied low, ends with all four Q high when CLR falls at all nine corners and both ramps, and its main run with none (``signoff run signoff/cfgpor.toml`` of 2026-12-21).

@@ -10,7 +10,7 @@ namespace eval wo {
 foreach part {
     util template draw device cell views area
     char char_arcs char_deck char_measures char_output
-    liberty_read liberty_write verilog reference routed
+    liberty_read liberty_write verilog reference routed substrate
 } {
     source [file join $wo::here $part.tcl]
 }

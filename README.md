@@ -75,10 +75,11 @@ The supply is sensed by an rhigh resistor of three bars (0.5 by 25.2 um each, ab
 
 The resistor's bulk and every NMOS bulk are on `sub`, not VSS, because the kit's LVS deck joins every resistor's bn into one substrate net. The cell carries its own PTap (the `sub` pin) and NTap, has no NWell or pSD over its resistor, and keeps a strip of NWell along its right side for a neighbour's PMOS. In a block, tie `sub` to VSS. The test block does this with a global connection and a Metal1 strap from the pin to the VSS rail, and its substrate joins them through the taps too.
 
-cfgpor_1 is judged by `signoff run signoff/cfgpor.toml`, which includes the locked signoff/cfgpor.limits.toml and simulates two benches on the extracted cell at nine corners: typ, and every pairing of ss and ff, -40 C and 125 C, res_wcs and res_bcs. benches/cfgpor_dc.sp sweeps the supply slowly and gives the release, CLR at the full supply and the supply current. benches/cfgpor_ramp.sp ramps the supply from 0 V in 1 us and in 1000 us and gives the release, the time from the supply passing 0.5 V to CLR falling and the CLR edges after the release up to 10 us past the ramp. The release is where CLR falls through half the supply after it has first risen above 80% of it. Run the benches while you change the cell with
+cfgpor_1 is judged by `signoff run signoff/cfgpor.toml`, which includes the locked signoff/cfgpor.limits.toml and simulates three benches on the extracted cells at nine corners: typ, and every pairing of ss and ff, -40 C and 125 C, res_wcs and res_bcs. benches/cfgpor_dc.sp sweeps the supply slowly and gives the release, CLR at the full supply and the supply current. benches/cfgpor_ramp.sp ramps the supply from 0 V in 1 us and in 1000 us and gives the release, the time from the supply passing 0.5 V to CLR falling and the CLR edges after the release up to 10 us past the ramp. The release is where CLR falls through half the supply after it has first stood above 80% of a supply of at least 0.3 V. Below about 0.2 V CLR sits near half the supply, and with a load it can cross there, which is no release. Run the benches while you change the cell with
 
     signoff sim signoff/cfgpor.toml cfgpor_dc
     signoff sim signoff/cfgpor.toml cfgpor_ramp
+    signoff sim signoff/cfgpor.toml cfgpor_powerup
 
 The table gives every corner of `signoff run signoff/cfgpor.toml` on 2026-12-21 (build/signoff/cfgpor/spec/values.csv). The specification is a release between 0.45 and 1.0 V, CLR below 0.1 V at the full supply, at most 10 uA, a pulse of at least 20 ns and no glitch.
 
@@ -93,6 +94,20 @@ The table gives every corner of `signoff run signoff/cfgpor.toml` on 2026-12-21 
 | fast_cold_low_r | 0.648 | 0.669 | 0.649 | 128 | 6.09 | 0, 0 |
 | fast_hot_high_r | 0.651 | 0.680 | 0.651 | 136 | 5.39 | 0, 0 |
 | fast_hot_low_r | 0.765 | 0.791 | 0.765 | 221 | 8.88 | 0, 0 |
+
+A third bench, benches/cfgpor_powerup.sp, powers up what cfgpor_1 is for. cfgpor_1 drives a buf_4, the buf_4 drives the CLR of four cfglatch_1 with WE low, and their Q and QN drive the selects of one cfgmux4_1 whose four inputs follow the supply in sine waves of different periods. The supply ramps from 0 V in 1 us and in 1000 us, and every netlist is the extracted one. While CLR is high, 100 nA is fed into each latch's storage node towards 1, so that only a clear can leave Q low, and the current ends as CLR falls. The bench prints the latches whose Q is high when CLR falls (latches_set, at most 0) and the supply current 1 us later (idd_after_ua, at most 12 uA). It then runs again with the latches' CLR tied low, which must leave all four Q high (control_latches_set). 1 nA, the bias of latch_ramp, left the control latches low at ff and 125 C, where the latch's leakage won through a 1 us ramp. The table gives every corner of the same run.
+
+| Corner | Latches set, 1 us | Control set, 1 us | Current after, 1 us (uA) | Latches set, 1000 us | Control set, 1000 us | Current after, 1000 us (uA) |
+|---|---|---|---|---|---|---|
+| typ | 0 | 4 | 4.81 | 0 | 4 | 2.53 |
+| slow_cold_high_r | 0 | 4 | 2.99 | 0 | 4 | 0.85 |
+| slow_cold_low_r | 0 | 4 | 4.98 | 0 | 4 | 1.24 |
+| slow_hot_high_r | 0 | 4 | 4.38 | 0 | 4 | 2.59 |
+| slow_hot_low_r | 0 | 4 | 7.19 | 0 | 4 | 4.74 |
+| fast_cold_high_r | 0 | 4 | 3.68 | 0 | 4 | 1.23 |
+| fast_cold_low_r | 0 | 4 | 6.09 | 0 | 4 | 2.09 |
+| fast_hot_high_r | 0 | 4 | 5.57 | 0 | 4 | 2.74 |
+| fast_hot_low_r | 0 | 4 | 9.05 | 0 | 4 | 5.18 |
 
 The release at typ is checked against a hand calculation in tests/cfgpor.test, from square-law fits of MD, MN1 and MP1 and the resistor's sheet resistance. On the schematic the bench gives 0.660 V, within 10% of the calculated 0.682 V, and 4.81 uA at the full supply against 4.88 uA for the supply over the resistor. The same test runs the bench with its edge swapped (CLR rising on a falling supply), which gives 0.546 V and falls outside that band.
 
@@ -168,6 +183,23 @@ The delay and transition medians are within their limit. The leakage state !A&Y 
 
 `make block` places and routes wo_tile, a block of 16 cfgsff_1, 16 cfglatch_1, 4 cfgmux4_1, the write-strobe gate (cfgmux2_1, inv_1 and tie_1), a cfgpor_1 whose CLR clears the latches through a buf_4 and leaves the tile as its CLR output, and buffers on the strobe, the clear and the outputs, with taps and fill, in OpenROAD-flow-scripts with the project's platform wo-sg13g2 (block/platform/wo-sg13g2). It reads the views that `make` built and leaves build/block/6_final.odb and build/block/6_final.gds, which signoff's routed check judges: the block uses every row cell as it is drawn, and its GDS is clean in the kit's DRC and matches in LVS. Every step of the flow runs except antenna repair, which needs a diode cell: clock tree synthesis and design repair with buf_1 and buf_4, timing repair with pin swapping off, port buffering and tie insertion with tie_1. The netlist's buffers and multiplexers are dont-touch, and after the flow `make block` holds the routed database to the netlist instance by instance and pin by pin (scripts/routed.tcl). It also times the routed tile with OpenSTA at typ and slow. doc/block.md describes the tile, the platform, the flow steps and the results. `make study-chain` places and routes a chain of 256 cfgsff_1 with and without a clock tree (studies/chain), outside `make test`.
 
+## Substrate rule
+
+The kit's KLayout LVS deck joins the bn of every resistor to the PWell, which is one region under the whole chip. A cell whose layout holds a resistor, in itself or in a subcell, is therefore extracted with one more pin, the substrate, even where no shape or label marks it. Its schematic must carry that net as a port, named `sub`, from the resistor's bn up through every level of the hierarchy. cfgpor_1 does this, and so must every cell of yours that contains a cfgpor_1. Inside the hierarchy the deck matches the substrate pin by its connections, so a subcell needs no label for it. The top level is compared by name, so your top layout must hold a PTap whose Metal1 carries a pin labelled `sub`. A block that also holds taps to VSS, as wo_tile does, must join `sub` to VSS in its netlist.
+
+substrate/ holds the test block `substrate_top`: the cell `por_pair` with two cfgpor_1 abutted in one row, and left of it a column of two sites with an NTap tied to VDD and a PTap whose Metal1 is the `sub` pin. It holds no tap_1, so its substrate is a net of its own. Its recipe is substrate/layout.tcl, which reads build/gds/cfgpor_1.gds as it is, and its hand-written schematic is substrate/substrate_top.cdl, which includes cfgpor_1's own CDL.
+
+    make substrate
+
+draws the block in Magic, adds the rhigh layers, writes the schematic in the form that the deck reads (an rhigh as an R element) and runs the kit's run_lvs.py in deep mode in build/substrate/lvs, never with `--ignore_top_ports_mismatch`. run_lvs.py exits 0 when the netlists differ, so `make substrate` reads the deck's own log and passes only on its line `Congratulations! Netlists match.` A log of netlists that don't match, a log without the line or with it twice, a missing log and a missing lvsdb fail. The command prints its progress on lines that begin with `substrate:`.
+
+Two mistakes are planted by the faults of signoff/cfgpor.toml, and `make substrate` fails on each with `substrate: the netlists of substrate_top do not match`:
+
+| Fault | Mistake |
+|---|---|
+| substrate_global_sub | the schematic joins the substrates through the global net `sub!` and has no `sub` port. The subcells can match, but the top level lacks the pin |
+| substrate_label | the layout's `sub` label is text on the substrate beside the tie, not a port on the PTap's Metal1. The deck attaches no text to the substrate, so the top level has no `sub` pin |
+
 ## Requirements
 
 The project uses these tools where they are installed and copies none of their files.
@@ -199,7 +231,7 @@ On a fresh machine you need two commands:
 
 `make` builds every cell into build/. It runs one Magic batch job per cell, which writes build/gds/NAME.gds and build/mag/NAME.mag, and then runs `wo::views` over every cell, which writes build/lef/NAME.lef and build/cdl/NAME.cdl for each cell and the library views build/lef/wo.lef (the `dense7` SITE and every cell) and build/cdl/wo.cdl. `make extract` runs `signoff extract` for the netlists in build/extracted, and `make char` characterises them into build/lib. The last views are the Verilog models build/verilog/wo.v and the area report build/doc/area.md, which compares every cell with its nearest kit cell in the kit's LEF. Each job keeps its log in its own run folder (build/cells/NAME/magic.log, build/views/magic.log and build/char/NAME/CORNER/ngspice.log), and the last lines of a Magic log are printed when a job fails. `make char` runs as many ngspice sessions at a time as the machine has cores, or `JOBS` if you set it.
 
-`make test` runs the tcltest suite (tests/all.tcl), whose tests/magic.test drives `wo` in Magic batch sessions on copies of the project under build/tests/magic, then the build, the reference test on the kit's inverter (`make reference`), the tile test in Icarus Verilog (`make tile`), `make block` and then `signoff run signoff/wo.toml`, which checks drc, abutment, lvs, pex, lef and original on the built cells, simulates the benches in benches/ on the extracted cells at the typ and slow corners, judges the Liberty and Verilog views against fresh ngspice runs (logic, liberty and arcs), and checks the routed block (routed). It then runs `signoff run signoff/cfgpor.toml`, which judges cfgpor_1 at its nine corners, and fails when either run fails. signoff writes its reports to build/signoff/wo/report.json and build/signoff/cfgpor/report.json. A whole run takes minutes.
+`make test` runs the tcltest suite (tests/all.tcl), whose tests/magic.test drives `wo` in Magic batch sessions on copies of the project under build/tests/magic, then the build, the reference test on the kit's inverter (`make reference`), the tile test in Icarus Verilog (`make tile`), `make block`, `make substrate` and then `signoff run signoff/wo.toml`, which checks drc, abutment, lvs, pex, lef and original on the built cells, simulates the benches in benches/ on the extracted cells at the typ and slow corners, judges the Liberty and Verilog views against fresh ngspice runs (logic, liberty and arcs), and checks the routed block (routed). It then runs `signoff run signoff/cfgpor.toml`, which judges cfgpor_1 at its nine corners, and fails when either run fails. signoff writes its reports to build/signoff/wo/report.json and build/signoff/cfgpor/report.json. A whole run takes minutes.
 
 `make` and `make test` write only under build/. The committed views are changed by exactly one target:
 
@@ -288,6 +320,7 @@ The Verilog model and the datasheet of a cell are not written by `wo::views` yet
 | scripts/ | the Magic batch script that `make` runs, the rhigh layer step of the GDS, and the scripts for characterisation, the reference test, the Verilog models, the area report and the delay table | yes |
 | benches/ | ngspice decks that `signoff run` simulates on the extracted cells, among them the supply sweep and ramps of cfgpor_1 | yes |
 | block/ | the test block wo_tile (netlist, SDC, ORFS configuration and timing script) and the ORFS platform wo-sg13g2 | yes |
+| substrate/ | the substrate test block: recipe (layout.tcl), schematic (substrate_top.cdl) and the run of the kit's LVS (run.tcl) | yes |
 | studies/template/ | the row template study that `make study` runs | yes |
 | lef/ | wo.lef, written only by `make update-views` | yes |
 | lib/ | wo_typ_1p20V_25C.lib and wo_slow_1p08V_125C.lib, written only by `make update-views` | yes |
@@ -315,6 +348,7 @@ The Verilog model and the datasheet of a cell are not written by `wo::views` yet
 | liberty_read.tcl, liberty_write.tcl | the Liberty reader, and the writer of cell groups and the library header |
 | reference.tcl | the comparison of a characterised kit cell with the kit's Liberty |
 | verilog.tcl | the Verilog models with specify delays |
+| substrate.tcl | the schematic of the substrate test block for the kit's LVS deck, and the verdict read from the deck's log |
 
 ## Open items
 
