@@ -95,7 +95,7 @@ The table gives every corner of `signoff run signoff/cfgpor.toml` on 2026-12-21 
 | fast_hot_high_r | 0.651 | 0.680 | 0.651 | 136 | 5.39 | 0, 0 |
 | fast_hot_low_r | 0.765 | 0.791 | 0.765 | 221 | 8.88 | 0, 0 |
 
-A third bench, benches/cfgpor_powerup.sp, powers up what cfgpor_1 is for. cfgpor_1 drives a buf_4, the buf_4 drives the CLR of four cfglatch_1 with WE low, and their Q and QN drive the selects of one cfgmux4_1 whose four inputs follow the supply in sine waves of different periods. The supply ramps from 0 V in 1 us and in 1000 us, and every netlist is the extracted one. While CLR is high, 100 nA is fed into each latch's storage node towards 1, so that only a clear can leave Q low, and the current ends as CLR falls. The bench prints the latches whose Q is high when CLR falls (latches_set, at most 0) and the supply current 1 us later (idd_after_ua, at most 12 uA). It then runs again with the latches' CLR tied low, which must leave all four Q high (control_latches_set). 1 nA, the bias of latch_ramp, left the control latches low at ff and 125 C, where the latch's leakage won through a 1 us ramp. The table gives every corner of the same run.
+A third bench, benches/cfgpor_powerup.sp, powers up what cfgpor_1 is for. cfgpor_1 drives a buf_4, the buf_4 drives the CLR of four cfglatch_1 with WE low, and their Q and QN drive the selects of one cfgmux4_1 whose four inputs follow the supply in sine waves of different periods. The supply ramps from 0 V in 1 us and in 1000 us, and every netlist is the extracted one. signoff extracts cfgpor_1 itself, and it reads buf_4, cfglatch_1 and cfgmux4_1 from build/extracted (its `spice.include`), where `make extract` leaves them as `signoff extract signoff/wo.toml` writes them. Those cells need the taps of the library's own configuration for their LVS, so run `make extract` before `signoff run signoff/cfgpor.toml`. While CLR is high, 100 nA is fed into each latch's storage node towards 1, so that only a clear can leave Q low, and the current ends as CLR falls. The bench prints the latches whose Q is high when CLR falls (latches_set, at most 0) and the supply current 1 us later (idd_after_ua, at most 12 uA). It then runs again with the latches' CLR tied low, which must leave all four Q high (control_latches_set). 1 nA, the bias of latch_ramp, left the control latches low at ff and 125 C, where the latch's leakage won through a 1 us ramp. The table gives every corner of the same run.
 
 | Corner | Latches set, 1 us | Control set, 1 us | Current after, 1 us (uA) | Latches set, 1000 us | Control set, 1000 us | Current after, 1000 us (uA) |
 |---|---|---|---|---|---|---|
