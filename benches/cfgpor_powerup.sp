@@ -42,36 +42,29 @@ Bhigh high 0 V=0.8*v(vdd)
 .tran {ramp_us*1n} {ramp_us*1u+2u} 0 {ramp_us*2n}
 
 .control
-* main run: latches Q high when CLR falls, and the current 1 us later
-run
-let asserted = (v(clr) gt v(high)) * (v(vdd) gt 0.3)
-let t_set = vecmin(time + (1 - asserted) * 1e3)
-meas tran t_release when v(clr)=v(half) fall=1 from=$&t_set
-let t_after = t_release + 1e-6
-meas tran q0_v find v(q0) at=$&t_release
-meas tran q1_v find v(q1) at=$&t_release
-meas tran q2_v find v(q2) at=$&t_release
-meas tran q3_v find v(q3) at=$&t_release
-meas tran half_v find v(half) at=$&t_release
-let latches_set = (q0_v gt half_v) + (q1_v gt half_v) + (q2_v gt half_v) + (q3_v gt half_v)
-echo "latches_set = $&latches_set"
-meas tran idd_a find i(vsup) at=$&t_after
-let idd_after_ua = -1e6 * idd_a
-echo "idd_after_ua = $&idd_after_ua"
-
-* control run: the same with the latches' CLR tied low
-alterparam control=1
-reset
-run
-let asserted = (v(clr) gt v(high)) * (v(vdd) gt 0.3)
-let t_set = vecmin(time + (1 - asserted) * 1e3)
-meas tran t_release when v(clr)=v(half) fall=1 from=$&t_set
-meas tran q0_v find v(q0) at=$&t_release
-meas tran q1_v find v(q1) at=$&t_release
-meas tran q2_v find v(q2) at=$&t_release
-meas tran q3_v find v(q3) at=$&t_release
-meas tran half_v find v(half) at=$&t_release
-let control_latches_set = (q0_v gt half_v) + (q1_v gt half_v) + (q2_v gt half_v) + (q3_v gt half_v)
-echo "control_latches_set = $&control_latches_set"
+* the main run and then the control run, each read when CLR falls
+foreach control 0 1
+  alterparam control=$control
+  reset
+  run
+  let asserted = (v(clr) gt v(high)) * (v(vdd) gt 0.3)
+  let t_set = vecmin(time + (1 - asserted) * 1e3)
+  meas tran t_release when v(clr)=v(half) fall=1 from=$&t_set
+  meas tran q0_v find v(q0) at=$&t_release
+  meas tran q1_v find v(q1) at=$&t_release
+  meas tran q2_v find v(q2) at=$&t_release
+  meas tran q3_v find v(q3) at=$&t_release
+  meas tran half_v find v(half) at=$&t_release
+  let set_count = (q0_v gt half_v) + (q1_v gt half_v) + (q2_v gt half_v) + (q3_v gt half_v)
+  if $control = 0
+    echo "latches_set = $&set_count"
+    let t_after = t_release + 1e-6
+    meas tran idd_a find i(vsup) at=$&t_after
+    let idd_after_ua = -1e6 * idd_a
+    echo "idd_after_ua = $&idd_after_ua"
+  else
+    echo "control_latches_set = $&set_count"
+  end
+end
 .endc
 .end

@@ -24,24 +24,10 @@ set pair_x [wo::snap [expr {2 * [wo::template::get site_width]}]]
 box values ${pair_x}um 0um ${pair_x}um 0um
 getcell por_pair child 0 0 parent ${pair_x}um 0um
 
-# NWell tie to VDD, with pSD around a hole for it
-set ntap [wo::device ntap -w 0.43 -l 0.48 -x 0.265 -y 2.15]
-wo::rect metal1 0.24 2.22 0.72 2.94
-set margin [wo::template::rule pSD_d1]
-set left [expr {-[wo::template::get psd_side]}]
-set bottom [wo::template::get well_edge]
-set top [expr {[wo::template::get row_height] + [wo::template::get psd_over]}]
-lassign [dict get $ntap activ] x1 y1 x2 y2
-lassign [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]] x1 y1 x2 y2
-wo::hint psd [list $left $bottom $pair_x $y1]
-wo::hint psd [list $left $y2 $pair_x $top]
-wo::hint psd [list $left $y1 $x1 $y2]
-wo::hint psd [list $x2 $y1 $pair_x $y2]
-
-# substrate tie whose Metal1 is the sub pin, apart from the VSS rail
-wo::device ptap -w 0.36 -l 0.58 -x 0.185 -y 0.34
-set pins [dict create sub {metal1 {0.185 0.34 0.545 0.92}}]
-wo::paint metal1 {0.185 0.34 0.545 0.92}
+# NWell tie to VDD with pSD around it, and a substrate tie whose Metal1 is
+# the sub pin, apart from the VSS rail
+wo::vdd_tie $pair_x
+set pins [dict create sub [list metal1 [wo::sub_tie]]]
 
 # rails across the whole block, and the CLR pins of both cells
 set span [wo::snap [expr {$pair_x + 2 * $width}]]

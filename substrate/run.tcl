@@ -41,12 +41,6 @@ if {$problem ne "" || ![file isfile $gds]} {
     stop "Magic did not write $gds ($problem), see build/substrate/magic.log"
 }
 
-# Add the rhigh layers, as every cell's GDS step does
-if {[catch {exec $python [file join $root scripts rhigh_layers.py] $gds 2>@1} output]} {
-    stop "the rhigh layers could not be added: $output"
-}
-say $output
-
 # Write the schematic in the form that the deck reads
 set cdl [file join $folder $top.cdl]
 if {[catch {wo::write_file $cdl [wo::substrate::schematic [file join $root substrate $top.cdl]]} problem]} {

@@ -6,8 +6,21 @@ set cases [file join [file dirname [file normalize [info script]]] cases substra
 lappend auto_path [file join [file dirname [file dirname [file dirname $cases]]] tcl]
 package require wo
 
+# Write each case's log, and its lvsdb where the run left one, into a work
+# folder; a name with no case leaves the folder empty
+set work [file join [file dirname [file dirname [file dirname $cases]]] build tests substrate]
+set logs [join [lsearch -all -inline -not -regexp [split [wo::read_file [file join $cases logs.tcl]] \n] {^#}] \n]
+
 proc verdict_of {name} {
-    set folder [file join $::cases $name]
+    set folder [file join $::work $name]
+    file delete -force $folder
+    file mkdir $folder
+    if {[dict exists $::logs $name]} {
+        wo::write_file [file join $folder substrate_top.log] "[string trim [dict get $::logs $name log]]\n"
+        if {[dict get $::logs $name lvsdb]} {
+            wo::write_file [file join $folder substrate_top.lvsdb] "lvsdb of the $name case, read for its presence only\n"
+        }
+    }
     wo::substrate::verdict [file join $folder substrate_top.log] [file join $folder substrate_top.lvsdb] substrate_top
 }
 

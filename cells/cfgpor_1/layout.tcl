@@ -10,23 +10,9 @@ set width [expr {$sites * [wo::template::get site_width]}]
 set strip [wo::template::rule NW_a]
 wo::erase nwell [list $devices [wo::template::get well_edge] [expr {$width - $strip}] 3.25]
 
-# substrate tie for sub and NWell tie for VDD at the left edge
-wo::device ptap -w 0.36 -l 0.58 -x 0.185 -y 0.34
-wo::pin sub {0.185 0.34 0.545 0.92}
-set ntap [wo::device ntap -w 0.43 -l 0.48 -x 0.265 -y 2.15]
-wo::rect metal1 0.24 2.22 0.72 2.94
-
-# pSD over the devices with a hole around the NWell tie
-set margin [wo::template::rule pSD_d1]
-set left [expr {-[wo::template::get psd_side]}]
-set bottom [wo::template::get well_edge]
-set top [expr {[wo::template::get row_height] + [wo::template::get psd_over]}]
-lassign [dict get $ntap activ] x1 y1 x2 y2
-lassign [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]] x1 y1 x2 y2
-wo::hint psd [list $left $bottom $devices $y1]
-wo::hint psd [list $left $y2 $devices $top]
-wo::hint psd [list $left $y1 $x1 $y2]
-wo::hint psd [list $x2 $y1 $devices $y2]
+# substrate tie for sub, and NWell tie for VDD with pSD over the devices
+wo::pin sub [wo::sub_tie]
+wo::vdd_tie $devices
 
 # Output inverter and hysteresis device: CLR, MN2, VSS, MF, sense, with
 # MP2 over MN2

@@ -169,6 +169,19 @@ proc wo::cell::save_in {folder name} {
     }
 }
 
+# Whether the edit cell holds an rhigh body (Magic's xres)
+proc wo::cell::has_rhigh {} {
+    set width [dict get $wo::cell::frame width]
+    ::magic::box values -1um -1um [expr {$width + 1}]um [expr {[dict get $wo::cell::frame height] + 1}]um
+    try {
+        ::magic::select area xres
+        set layers [lindex [::magic::what -list] 0]
+    } finally {
+        ::magic::select clear
+    }
+    expr {[llength $layers] > 0}
+}
+
 # Add nSD and EXTBlock over every rhigh body, which Magic's GDS leaves out.
 # A GDS that the script refuses is removed, so that nothing reads it.
 proc wo::cell::rhigh_layers {gds} {
@@ -216,10 +229,13 @@ proc wo::cell {name} {
     set mag [file join $wo::root build mag]
     set gds [file join $wo::root build gds]
     file mkdir $mag $gds
+    set rhigh [wo::cell::has_rhigh]
     ::magic::select top cell
     ::magic::gds write [file join $gds $name.gds]
     ::magic::select clear
-    wo::cell::rhigh_layers [file join $gds $name.gds]
+    if {$rhigh} {
+        wo::cell::rhigh_layers [file join $gds $name.gds]
+    }
     wo::cell::save_in $mag $name
     wo::say "wrote build/mag/$name.mag and build/gds/$name.gds"
     return $name

@@ -104,3 +104,30 @@ proc wo::gate_contact {x y gate {endcaps h}} {
         [expr {max($x + $pad, $gate + $half)}] [expr {$y + $pad}]
     return $metal
 }
+
+# NWell tie under the VDD rail at the left side, strapped to the rail, with
+# pSD from the left side to x = right around a hole for the tie. Every strip
+# around the hole is pSD.a wide on its own, so the pSD meets a neighbour's
+# and a flipped row's exactly as the template's does.
+proc wo::vdd_tie {right} {
+    set ntap [wo::device ntap -w 0.43 -l 0.48 -x 0.265 -y 2.15]
+    wo::rect metal1 0.24 2.22 0.72 [wo::template::get row_height]
+    set margin [wo::template::rule pSD_d1]
+    set left [expr {-[wo::template::get psd_side]}]
+    set bottom [wo::template::get well_edge]
+    set top [expr {[wo::template::get row_height] + [wo::template::get psd_over]}]
+    lassign [dict get $ntap activ] x1 y1 x2 y2
+    lassign [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]] x1 y1 x2 y2
+    wo::hint psd [list $left $bottom $right $y1]
+    wo::hint psd [list $left $y2 $right $top]
+    wo::hint psd [list $left $y1 $x1 $y2]
+    wo::hint psd [list $x2 $y1 $right $y2]
+    return $ntap
+}
+
+# Substrate tie at the left side, apart from the VSS rail; returns the box
+# of its Metal1, which is the sub pin
+proc wo::sub_tie {} {
+    wo::device ptap -w 0.36 -l 0.58 -x 0.185 -y 0.34
+    return {0.185 0.34 0.545 0.92}
+}

@@ -191,7 +191,7 @@ substrate/ holds the test block `substrate_top`: the cell `por_pair` with two cf
 
     make substrate
 
-draws the block in Magic, adds the rhigh layers, writes the schematic in the form that the deck reads (an rhigh as an R element) and runs the kit's run_lvs.py in deep mode in build/substrate/lvs, never with `--ignore_top_ports_mismatch`. run_lvs.py exits 0 when the netlists differ, so `make substrate` reads the deck's own log and passes only on its line `Congratulations! Netlists match.` A log of netlists that don't match, a log without the line or with it twice, a missing log and a missing lvsdb fail. The command prints its progress on lines that begin with `substrate:`.
+draws the block in Magic from the built cfgpor_1, whose GDS already holds the rhigh layers, writes the schematic in the form that the deck reads (an rhigh as an R element) and runs the kit's run_lvs.py in deep mode in build/substrate/lvs, never with `--ignore_top_ports_mismatch`. run_lvs.py exits 0 when the netlists differ, so `make substrate` reads the deck's own log and passes only on its line `Congratulations! Netlists match.` A log of netlists that don't match, a log without the line or with it twice, a missing log and a missing lvsdb fail. The command prints its progress on lines that begin with `substrate:`.
 
 Two mistakes are planted by the faults of signoff/cfgpor.toml, and `make substrate` fails on each with `substrate: the netlists of substrate_top do not match`:
 
@@ -208,7 +208,7 @@ The project uses these tools where they are installed and copies none of their f
 |---|---|---|---|
 | Magic | 8.3.629 | /usr/local/bin/magic | recipes, .mag, GDS and LEF |
 | IHP SG13G2 kit | 0.3.0 | $PDK_ROOT/ihp-sg13g2 (PDK_ROOT is /opt/pdk) | Magic technology, device generators, rule values |
-| KLayout | 0.30.8 | /usr/local/bin/klayout, and the `klayout` module of $PYTHON_EXE | the kit's DRC deck, and the rhigh layers of every GDS |
+| KLayout | 0.30.8 | /usr/local/bin/klayout, and the `klayout` module of $PYTHON_EXE | the kit's DRC deck, and the rhigh layers of a cell's GDS |
 | netgen | 1.5.321 | /usr/local/bin/netgen | LVS |
 | ngspice | 45 | /usr/local/bin/ngspice | simulation of extracted netlists |
 | tclsh | 8.6.16 with tcllib 2.0 and tcltest 2.5 | /usr/bin/tclsh | test suite, and tcllib's json for the kit's rule table |
@@ -298,7 +298,7 @@ The dict that `wo::device` returns holds these boxes, in um:
 
 `wo::device rhigh -l L -x X -y Y ?-w W? ?-m M?` draws M straight rhigh bars of width W (0.5 um by default, the least) and body length L through the kit's generator `sg13g2::rhigh_draw`, turned to run along the row. X is the left end of the poly heads and Y the bottom of the first bar, and further bars are stacked upwards at the least poly space of 0.18 um. The bars are left unjoined, so you wire them in series or in parallel with Metal1 between the contacts that the returned dict gives as `left` and `right` (one box per bar), next to `body` and `poly`. The poly must keep 0.565 um from each side of the frame, so that its EXTBlock keeps 0.31 um from a neighbour's pSD, and `-ng` must be 1. The schematic gives each bar as its own rhigh with `b=0`.
 
-Magic writes rhigh without EXTBlock (111/0) and nSD (7/0), so `wo::cell` runs scripts/rhigh_layers.py on every GDS it writes. The script adds both layers, equal to the resistor's pSD, over every PolyRes body, leaves a GDS without one unchanged, and removes the GDS and fails the command when a body has no pSD, when that pSD also covers Activ or when the file can't be read. The kit's DRC deck takes a body without nSD for an rppd and never applies the rhigh rules to it, so this step is needed for the DRC as well as for the device.
+Magic writes rhigh without EXTBlock (111/0) and nSD (7/0), so `wo::cell` runs scripts/rhigh_layers.py on the GDS of every cell that holds an rhigh body. The script adds both layers, equal to the resistor's pSD, over every PolyRes body, leaves a GDS without one unchanged, and removes the GDS and fails the command when a body has no pSD, when that pSD also covers Activ or when the file can't be read. The kit's DRC deck takes a body without nSD for an rppd and never applies the rhigh rules to it, so this step is needed for the DRC as well as for the device.
 
 ### Views of one cell
 
