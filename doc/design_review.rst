@@ -21,7 +21,7 @@ Findings of the design review
      - cfgpor_1 raised CLR, but no cell had a CLR input. The latches powered up at random, and in 11 of the 16 states of four select latches a cfgmux4_1 had two selects asserted, which shorts two routing nets (about 120 uA per mux at typ).
      - high
      - cfglatch_1 has a CLR input that forces Q low and QN high, and CLR reaches every latch through buf_4. cfgsff_1 has no clear, because its content is shifted out before any write.
-     - signoff lvs of cfglatch_1 against its CDL, which has the CLR port and names the storage node ``store``. The cfglatch_1_store_cut fault in signoff/wo.toml, which lvs catches. The latch_clear bench in signoff/wo.toml, whose rows latch_loads, latch_clears and latch_clears_qn hold a clear with WE low on the extracted netlist at typ and slow. signoff logic, liberty and arcs pass on cfglatch_1 at typ and slow, with CLR as the clear of its Liberty latch group and arcs from CLR to Q and QN. The cfgpor_powerup bench of signoff/cfgpor.toml (cfgpor_1, buf_4, four cfglatch_1 biased towards 1 and one cfgmux4_1, all extracted) holds latches_cleared, control_latches_set and powerup_current at all nine corners of cfgpor_1 and both ramps in ``signoff run signoff/cfgpor.toml`` of 2026-12-21: no latch is set when CLR falls, all four control latches are, and the supply draws at most 9.05 uA 1 us later (fast_hot_low_r, 1 us ramp).
+     - signoff lvs of cfglatch_1 against its CDL, which has the CLR port and names the storage node ``store``. The cfglatch_1_store_cut fault in signoff/wo.toml, which lvs catches. The latch_clear bench in signoff/wo.toml, whose rows latch_loads, latch_clears and latch_clears_qn hold a clear with WE low on the extracted netlist at typ and slow. signoff logic, liberty and arcs pass on cfglatch_1 at typ and slow, with CLR as the clear of its Liberty latch group and arcs from CLR to Q and QN. The cfgpor_powerup bench of signoff/cfgpor.toml (cfgpor_1 with CLR loaded as in wo_tile, a buf_4 into four cfglatch_1 biased towards 1 and the clear gates of twelve more, four control latches and one cfgmux4_1, all extracted) holds latches_cleared, control_latches_set and powerup_current at all nine corners of cfgpor_1 and both ramps in ``signoff run signoff/cfgpor.toml`` of 2026-12-21: no latch is set when CLR falls or 1 us later, all four control latches are, and the supply draws at most 9.32 uA 1 us later (fast_hot_low_r, 1 us ramp).
    * - 2
      - The kit's run_lvs.py exits 0 when the netlists differ, because the deck only writes "Netlists don't match" to its log. ``make substrate`` would pass a mismatch, and neither substrate fault would be caught.
      - high
@@ -31,7 +31,7 @@ Findings of the design review
      - cfgpor_1 was to be simulated only at tt 25 C and ss 125 C. A diode stack's release moves by 356 mV across ss and ff at -40 C and 125 C, so a design that passed both planned corners did not release at 1.08 V and -40 C.
      - high
      - cfgpor_1 has its own analog configuration, signoff/cfgpor.toml, which simulates it at ss and ff at -40 C and 125 C as well as at typ. Row 14 pairs each of these with both rhigh corners. Its release must lie between 0.45 and 1.0 V.
-     - ``signoff run signoff/cfgpor.toml`` of 2026-12-21: release_dc and release_ramp hold at all nine corners on the extracted cfgpor_1, from 0.588 V (fast_cold_high_r, DC) to 0.811 V (slow_hot_low_r, 1 us ramp). cfgpor_1 senses the supply with a mirror of its diode against a PMOS load, because an inverter on the diode's node released above 1.08 V at ss and -40 C in a schematic sweep at the nine corners. README gives every corner.
+     - ``signoff run signoff/cfgpor.toml`` of 2026-12-21: release_dc and release_ramp hold at all nine corners on the extracted cfgpor_1, from 0.528 V (fast_cold_high_r, DC) to 0.930 V (slow_hot_low_r, 1 us ramp). cfgpor_1 senses the supply with a mirror of its diode against a PMOS load, because an inverter on the diode's node released above 1.08 V at ss and -40 C in a schematic sweep at the nine corners. README gives every corner.
    * - 4
      - The ``sub`` port of cfgpor_1 was a label on PWell. Magic's ``lef write`` puts no pin on a well, so the LEF lacked ``sub`` while the CDL and Liberty had it, and the block netlist could not connect it.
      - high
@@ -66,7 +66,7 @@ Findings of the design review
      - An rhigh bar of 0.5 um with its implant and SalBlock margins did not fit between the template's pSD and a flipped neighbour, and no supply current was set that would fix the resistor's length.
      - medium
      - cfgpor_1 may leave out the template NWell and pSD over its resistor and carries its own ties. Its supply current is limited to 10 uA, which sets the resistor and the width (about 1.4 kOhm per site and bar).
-     - cfgpor_1 is 70 sites wide with three bars of 0.5 by 25.2 um. The supply_current row holds at all nine corners, at most 8.88 uA (fast_hot_low_r), in ``signoff run signoff/cfgpor.toml`` of 2026-12-21. signoff abutment of that day's ``signoff run signoff/wo.toml`` places cfgpor_1 against every row cell in every flip, tap_1 and inv_1 among them, with no violation. Its first layout failed that check with NW.c, because a neighbour's PMOS needs NWell across the side, and cfgpor_1 now keeps a strip of NWell along its right side.
+     - cfgpor_1 is 82 sites wide with three bars of 0.5 by 22.0 um. The supply_current row holds at all nine corners, at most 8.93 uA (fast_hot_low_r), in ``signoff run signoff/cfgpor.toml`` of 2026-12-21. signoff abutment of that day's ``signoff run signoff/wo.toml`` places cfgpor_1 against every row cell in every flip, tap_1 and inv_1 among them, with no violation. Its first layout failed that check with NW.c, because a neighbour's PMOS needs NWell across the side, and cfgpor_1 now keeps a strip of NWell along its right side.
    * - 11
      - inv_1 was planned in two sites (0.96 um), but one contacted finger needs 0.81 um of Activ plus 0.21 um of side clearance, 1.02 um in all.
      - medium
@@ -101,12 +101,12 @@ This review worked cases through cfgpor_1, the flow of wo_tile once the library 
      - The five corners of cfgpor_1 paired cold with a high rhigh and hot with a low one. The kit's rhigh corners (1020, 1360 and 1700 ohm/sq) are independent of its MOS corners, and a low resistor raises the release. A cfgpor_1 trimmed to release at 0.98 V at ss, -40 C and res_wcs was estimated to release at 1.02 to 1.05 V on the same die with res_bcs. That is over the 1.0 V limit and close to the 1.08 V supply, at which CLR would never fall.
      - high
      - cfgpor_1 is simulated at typ and at all eight pairings of ss and ff, -40 C and 125 C, and res_wcs and res_bcs.
-     - ``signoff run signoff/cfgpor.toml`` of 2026-12-21 runs the DC and ramp benches at the nine corners, and release_dc and release_ramp hold at all of them. The low resistor raises the release at every MOS corner, by up to 0.11 V (fast_hot_low_r against fast_hot_high_r). tests/cfgpor.test holds the bench's release at typ on the schematic (0.660 V) within 10% of a hand calculation from the diode's, mirror's, load's and resistor's equations (0.682 V).
+     - ``signoff run signoff/cfgpor.toml`` of 2026-12-21 runs the DC and ramp benches at the nine corners, and release_dc and release_ramp hold at all of them. The low resistor raises the release at every MOS corner, by up to 0.16 V (slow_hot_low_r against slow_hot_high_r). tests/cfgpor.test holds the bench's release at typ on the schematic (0.658 V) within 10% of a hand calculation from the diode's, mirror's, load's and resistor's equations (0.669 V).
    * - 15
      - With timing-driven placement turned back on, ORFS's ``remove_buffers`` deletes every buffer of the structural netlist, among them the CLR and WE buffers and the routing output buffers. Either buf_4 disappears from the block and routed fails, or clock tree synthesis places a buf_4 in the clock tree and routed passes on a changed design in which cfgpor_1 alone drives CLR.
      - high
      - The structural buffers are set dont-touch before global placement, and a check of the project's own holds the routed netlist to the structural one.
-     - wo_tile has buf_4 on its gated strobe and its clear and buf_1 on its five outputs, and its flow runs clock tree synthesis, design repair, timing repair and timing-driven placement. block/wo_tile/dont_touch.tcl sets the netlist's buffers and multiplexers dont-touch before floorplan, and after the flow ``make block`` compares the routed database with block/wo_tile/wo_tile.v instance by instance and pin by pin (scripts/routed.tcl). tests/routed.test holds a routed netlist that lacks one buffer, which fails. In the routed run every structural instance was present, and the flow added only three clock buffers, a clock dummy load and a port buffer (*Test block wo_tile*, section Results).
+     - wo_tile has buf_4 on its gated strobe and its clear and buf_1 on its five outputs, and its flow runs clock tree synthesis, design repair, timing repair and timing-driven placement. block/wo_tile/dont_touch.tcl sets the netlist's buffers and multiplexers dont-touch before floorplan, and after the flow ``make block`` compares the routed database with block/wo_tile/wo_tile.v instance by instance and pin by pin (scripts/routed.tcl). tests/routed.test holds a routed netlist that lacks one buffer, which fails. In the routed run every structural instance was present, and the flow added only three clock buffers and a port buffer (*Test block wo_tile*, section Results).
    * - 16
      - OpenROAD's timing repair swaps input pins that the Liberty function makes equivalent. In ``Y = A0&S0 | A1&S1 | A2&S2 | A3&S3`` a data pin and its select are such a pair, so the repair of a failing IN to OUT path could put a routing input on the gate of a transmission gate. signoff routed would still pass, because its LVS reference is the routed netlist, which already holds the swap.
      - medium
@@ -143,4 +143,20 @@ A second review of the plan, which is not part of *Design review of the wo plan*
    * - 2
      - The latches_cleared row of the power-up bench can pass with CLR not connected to the latches at all. A latch started at 1 while the supply is at 0 V cannot keep the 1, and as the supply rises it may settle at 0 through its own imbalance.
      - The bench must bias each latch towards 1 during the ramp. It must also include a control run with the CLR of the latches tied low, which must end with all four Q high.
-     - The case holds for cfglatch_1. In a scratch deck run with ``signoff sim`` on the extracted netlist, four latches started at 1 with ``.ic`` on ``store``, with WE, CLR and D low and the supply ramped from 0 V over 1000 us, all ended with Q low (5.1e-8 V at typ, 5.5e-7 V at slow). The started 1 drains within the first microsecond, and the bit then follows the leakage of D through the closed gate (with D high all four ended high). The latch_ramp bench in signoff/wo.toml feeds 1 nA into every ``store`` until after the ramp, about 25 times the least current that held a control latch high at slow in a sweep of ``ibias``. Its rows ramp_control and ramp_control_d1 (CLR tied low, Q must end high) and ramp_cleared and ramp_cleared_d1 (CLR high until after the ramp, Q must end low) hold at typ and slow, and the latch_ramp_no_bias fault, which removes the current, is caught by ramp_control. The locked limits of cfgpor_1 give the power-up bench the control row control_latches_set, which needs all four Q high. The cfgpor_powerup bench of signoff/cfgpor.toml takes a bias of 100 nA into every ``store`` while CLR is high, because the 1 nA of latch_ramp left the control latches low at ff and 125 C in a 1 us ramp. Its control run, with the latches' CLR tied low, ends with all four Q high when CLR falls at all nine corners and both ramps, and its main run with none (``signoff run signoff/cfgpor.toml`` of 2026-12-21).
+     - The case holds for cfglatch_1. In a scratch deck run with ``signoff sim`` on the extracted netlist, four latches started at 1 with ``.ic`` on ``store``, with WE, CLR and D low and the supply ramped from 0 V over 1000 us, all ended with Q low (5.1e-8 V at typ, 5.5e-7 V at slow). The started 1 drains within the first microsecond, and the bit then follows the leakage of D through the closed gate (with D high all four ended high). The latch_ramp bench in signoff/wo.toml feeds 1 nA into every ``store`` until after the ramp, about 25 times the least current that held a control latch high at slow in a sweep of ``ibias``. Its rows ramp_control and ramp_control_d1 (CLR tied low, Q must end high) and ramp_cleared and ramp_cleared_d1 (CLR high until after the ramp, Q must end low) hold at typ and slow, and the latch_ramp_no_bias fault, which removes the current, is caught by ramp_control. The locked limits of cfgpor_1 give the power-up bench the control row control_latches_set, which needs all four Q high. The cfgpor_powerup bench of signoff/cfgpor.toml feeds 100 nA into every ``store`` below 0.35 V and while CLR is high, because the 1 nA of latch_ramp left the control latches low at ff and 125 C in a 1 us ramp. Its four control latches, with CLR tied low, end with Q high when CLR falls at all nine corners and both ramps, and its four cleared latches with Q low (``signoff run signoff/cfgpor.toml`` of 2026-12-21).
+
+Findings in the built library
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 35 30
+
+   * - #
+     - Failing case
+     - Handling
+     - Test or run in this project
+   * - 1
+     - With CLR loaded as in wo_tile, 4 of 30 mismatch samples at ss, -40 C and res_wcs left latches set on the 1 us ramp.
+     - A hold stage and a larger comparator.
+     - latches_cleared_mismatch in signoff/cfgpor.toml.

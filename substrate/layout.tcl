@@ -6,7 +6,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 gds readonly true
 gds read [file join $root build gds cfgpor_1.gds]
 wo::template dense7
-set width [wo::snap [expr {70 * [wo::template::get site_width]}]]
+
+# take the cell's width from the boundary that its GDS carries
+load cfgpor_1
+set width [wo::snap [lindex [property FIXED_BBOX] 2]]
+if {abs($width / [wo::template::get site_width] - round($width / [wo::template::get site_width])) > 1e-6} {
+    error "cfgpor_1 is $width um wide, not a whole number of sites"
+}
 
 # por_pair: two cfgpor_1 abutted in one row
 cellname create por_pair

@@ -125,17 +125,29 @@ test area-cfglatch-hand {the cfglatch_1 row of the committed LEF matches the han
 } -result {| cfglatch_1 | 13 | 6.24 x 2.94 | 18.3456 | sg13g2_dlhq_1 | 8.16 x 3.78 | 30.8448 | 59.5% | at most 75% (23.1336 um2) | yes |}
 
 # Hold the table's targets to the area goals of the locked limits file, so
-# that the report and signoff judge a cell against the same number. The
-# kit's sizes come back in nm.
-test area-targets-locked {every area goal of the limits file is its cell's target share of its kit area} -body {
+# that the report and signoff judge a cell against the same number. A goal of
+# a cell that is not drawn yet has no target in the table, and its goal must
+# stand open in signoff/pending instead. The kit's sizes come back in nm.
+test area-targets-locked {every area goal of the limits file is its cell's target share of its kit area, or open} -body {
     set channel [open [file join $wo::root signoff wo.limits.toml]]
     set text [read $channel]
+    close $channel
+    set channel [open [file join $wo::root signoff pending]]
+    set pending [read $channel]
     close $channel
     set table [wo::area::table]
     set kit [wo::area::sizes [wo::area::kit_lef $::env(PDK_ROOT)]]
     set goals [regexp -all -inline {\[\[goal\]\]\s*figure = "([a-z0-9_]+)\.area_um2"\s*max = ([0-9.]+)} $text]
     set checked {}
+    set open {}
     foreach {all cell limit} $goals {
+        if {![dict exists $table $cell]} {
+            if {![regexp -line "^wo:goals:$cell\\.area_um2\\s" $pending]} {
+                error "$cell has an area goal but no target in the table and no open row in signoff/pending"
+            }
+            lappend open $cell
+            continue
+        }
         set entry [dict get $table $cell]
         set kit_area 0.0
         foreach name [dict get $entry kit] {
@@ -147,8 +159,8 @@ test area-targets-locked {every area goal of the limits file is its cell's targe
         }
         lappend checked $cell
     }
-    lsort $checked
-} -result {cfglatch_1 cfgmux2_1 cfgmux4_1}
+    list [lsort $checked] [lsort $open]
+} -result {{cfglatch_1 cfgmux2_1 cfgmux4_1} {cfgbit_1 cfgmux4e_1 cfgmux8e_1}}
 
 # Run the script
 set script [file join $wo::root scripts area.tcl]

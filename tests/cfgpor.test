@@ -19,28 +19,36 @@ proc write_text {path text} {
 }
 
 # Release at typ from the device equations. The resistor is its sheet
-# resistance over 75.6 um of bar at the model's 0.42 um width, plus 160 ohm
+# resistance over 66 um of bar at the model's 0.42 um width, plus 160 ohm
 # at each of its six contacts. Each MOS is a square law, I = k (V - Vt)^2,
 # fitted to the kit's mos_tt at |Vgs| = |Vds| = 0.5 and 0.7 V (MP1 with its
-# drain at VSS): MD 0.68/0.50 k = 187.16 uA/V2, Vt = 0.2703 V; MN1 0.15/1.20
-# k = 18.79 uA/V2, Vt = 0.2113 V; MP1 0.15/2.40 k = 3.188 uA/V2, Vt = 0.334 V.
-# CLR falls where MP1, its gate on VSS, carries the current that MN1 mirrors
-# from the diode MD, which the resistor feeds from the supply.
+# drain at VSS): MD 1.36/1.0 in two fingers k = 221.5 uA/V2, Vt = 0.2538 V;
+# MN1 0.42/2.4 k = 29.37 uA/V2, Vt = 0.2268 V; MP1 0.30/4.8 k = 3.003 uA/V2,
+# Vt = 0.3234 V. CLR falls where MP1, its gate on VSS, carries the current
+# that MN1 mirrors from the diode MD, which the resistor feeds from the
+# supply, because the inverters after trip switch with it at DC.
+proc resistance {} {
+    expr {1360.0 * 66.0 / 0.42 + 6 * 160.0}
+}
+
+# Diode voltage at a supply, by fixed-point steps on the resistor's current
+proc diode_voltage {supply} {
+    set diode 0.3
+    for {set turn 0} {$turn < 50} {incr turn} {
+        set current [expr {($supply - $diode) / [resistance]}]
+        set diode [expr {0.2538 + sqrt($current / 221.5e-6)}]
+    }
+    return $diode
+}
+
 proc hand_release {} {
-    set resistance [expr {1360.0 * 75.6 / 0.42 + 6 * 160.0}]
     set low 0.40
     set high 1.20
     for {set step 0} {$step < 60} {incr step} {
         set supply [expr {($low + $high) / 2.0}]
-
-        # diode voltage, by fixed-point steps on the resistor's current
-        set diode 0.3
-        for {set turn 0} {$turn < 50} {incr turn} {
-            set current [expr {($supply - $diode) / $resistance}]
-            set diode [expr {0.2703 + sqrt($current / 187.16e-6)}]
-        }
-        set mirror [expr {18.79e-6 * ($diode - 0.2113) ** 2}]
-        set load [expr {$supply > 0.334 ? 3.188e-6 * ($supply - 0.334) ** 2 : 0.0}]
+        set diode [diode_voltage $supply]
+        set mirror [expr {29.37e-6 * ($diode - 0.2268) ** 2}]
+        set load [expr {$supply > 0.3234 ? 3.003e-6 * ($supply - 0.3234) ** 2 : 0.0}]
         if {$load > $mirror} {
             set high $supply
         } else {
@@ -105,8 +113,11 @@ test cfgpor-hand-release {the bench's release at typ lies within 10% of the hand
     expr {abs($bench - $hand) <= 0.10 * $hand}
 } -result 1
 
-test cfgpor-hand-current {the bench's current at the full supply is the supply over the resistor, within 5%} -body {
-    set hand [expr {1.2 / (1360.0 * 75.6 / 0.42 + 6 * 160.0) * 1e6}]
+# Above the release the diode stays on, so the supply current is the
+# resistor's current into MD and the current that MN1 mirrors from it
+test cfgpor-hand-current {the bench's current at the full supply lies within 5% of the diode and mirror currents} -body {
+    set diode [diode_voltage 1.2]
+    set hand [expr {((1.2 - $diode) / [resistance] + 29.37e-6 * ($diode - 0.2268) ** 2) * 1e6}]
     set bench [dict get [bench_figures] idd_ua]
     puts "cfgpor: current at typ, hand [format %.3f $hand] uA, bench [format %.3f $bench] uA"
     expr {abs($bench - $hand) <= 0.05 * $hand}

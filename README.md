@@ -24,7 +24,7 @@ Pins are listed in the order of the `.SUBCKT` line of each cell's CDL.
 | tie_1 | constant high on HI and constant low on LO | HI LO VDD VSS | 4 sites |
 | buf_1 | buffer, Y = A | A Y VDD VSS | 4 sites |
 | buf_4 | buffer with four times the output stage of buf_1, Y = A | A Y VDD VSS | 8 sites |
-| cfgpor_1 | power-on clear, CLR high while the supply is below its release voltage | CLR VDD VSS sub | 70 sites |
+| cfgpor_1 | power-on clear, CLR high while the supply is below its release voltage | CLR VDD VSS sub | 82 sites |
 | tap_1 | NWell tie to VDD and substrate tie to VSS | VDD VSS | 2 sites |
 | fill_1, fill_2, fill_4 | rails and wells only | VDD VSS | 1, 2 and 4 sites |
 
@@ -63,7 +63,7 @@ buf_1 and buf_4 are two inverter stages. buf_1's output stage is the widest sing
 
 ### Power-on clear
 
-cfgpor_1 holds CLR high while the supply ramps up and releases it at about 0.6 to 0.8 V, so every cfglatch_1 wakes cleared and no routing multiplexer has two selects asserted. It draws a few microamperes for as long as the supply is on.
+cfgpor_1 holds CLR high while the supply ramps up and releases it at about 0.55 to 0.9 V, so every cfglatch_1 wakes cleared and no routing multiplexer has two selects asserted. It draws a few microamperes for as long as the supply is on.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -71,9 +71,11 @@ cfgpor_1 holds CLR high while the supply ramps up and releases it at about 0.6 t
 | VDD, VSS | supply | rails |
 | sub | ground | substrate under the cell, the Metal1 over the cell's own PTap |
 
-The supply is sensed by an rhigh resistor of three bars (0.5 by 25.2 um each, about 245 kOhm at typ) that feeds the diode-connected NMOS MD (0.68/0.50 um). MN1 (0.15/1.20 um) mirrors the diode's current against the weak PMOS load MP1 (0.15/2.40 um), whose gate is on VSS. While the supply is low, the mirror wins and the node `trip` stays low, so the output inverter holds CLR high. Once MP1's current exceeds the mirrored one, `trip` rises, and MF (0.30/0.13 um) pulls the sense node low. The mirror then turns off, which snaps the edge and gives about 0.1 V of hysteresis. At the full supply the resistor's current flows through MF, and that current sets the resistor's length. A CMOS inverter on the sense node was tried first, but its release moved with both thresholds and exceeded 1.08 V at ss and -40 C, so the comparator sets the release by MP1's threshold alone.
+The supply is sensed by an rhigh resistor of three bars (0.5 by 22.0 um each, about 215 kOhm at typ) that feeds the diode-connected NMOS MD (1.36/1.0 um in two fingers). MN1 (0.42/2.4 um) mirrors the diode's current against the weak PMOS load MP1 (0.30/4.8 um), whose gate is on VSS. While the supply is low, the mirror wins and the node `trip` stays low. Once MP1's current exceeds the mirrored one, `trip` rises and the inverter MNA and MPA pulls the node `a` low. `a` turns on MPF (0.15/0.5 um), a second load in parallel with MP1, which snaps the edge and gives about 0.2 V of hysteresis (at typ CLR rises again at 0.45 V on a falling supply). A CMOS inverter on the sense node was tried first, but its release moved with both thresholds and exceeded 1.08 V at ss and -40 C, so the comparator sets the release by MP1's threshold.
 
-The resistor's bulk and every NMOS bulk are on `sub`, not VSS, because the kit's LVS deck joins every resistor's bn into one substrate net. The cell carries its own PTap (the `sub` pin) and NTap, has no NWell or pSD over its resistor, and keeps a strip of NWell along its right side for a neighbour's PMOS. In a block, tie `sub` to VSS. The test block does this with a global connection and a Metal1 strap from the pin to the VSS rail, and its substrate joins them through the taps too.
+`a` drives the node `b` through MNB and the long PMOS MPB (0.15/3.6 um), and `b` carries the gates of the output inverter (MN2 0.30/0.13 um, MP2 0.50/0.13 um) and of the MOS capacitor MC (0.60/2.0 um). MPB charges `b` slowly, so CLR stays high for a while after `trip` rises, and on a fast ramp the supply climbs further before the clear ends. At slow_cold_high_r CLR falls at 0.731 V on the 1 us ramp against 0.643 V on the slow sweep. That margin is needed at ss and -40 C, where a buf_4 behind CLR drives its output only from about 0.6 V, and where mismatch moves the release by tens of millivolts. MD, MN1 and MP1 are drawn larger than the release needs to cut that mismatch. Above the release the diode stays on, and its current and the mirrored one set the supply current, which sets the resistor's length.
+
+The resistor's bulk and every NMOS bulk are on `sub`, not VSS, because the kit's LVS deck joins every resistor's bn into one substrate net. The cell carries its own PTap (the `sub` pin) and NTap, has no NWell over its resistor, and keeps a strip of NWell along its right side for a neighbour's PMOS. Its pSD keeps 0.31 um from the resistor's and runs along the whole top edge and down the right side, so that the implant is continuous along a row as with every other cell. At 82 sites it fits between two tap_1 of a row, whose pitch is 84 sites. In a block, tie `sub` to VSS. The test block does this with a global connection and a Metal1 strap from the pin to the VSS rail, and its substrate joins them through the taps too.
 
 cfgpor_1 is judged by `signoff run signoff/cfgpor.toml`, which includes the locked signoff/cfgpor.limits.toml and simulates three benches on the extracted cells at nine corners: typ, and every pairing of ss and ff, -40 C and 125 C, res_wcs and res_bcs. benches/cfgpor_dc.sp sweeps the supply slowly and gives the release, CLR at the full supply and the supply current. benches/cfgpor_ramp.sp ramps the supply from 0 V in 1 us and in 1000 us and gives the release, the time from the supply passing 0.5 V to CLR falling and the CLR edges after the release up to 10 us past the ramp. The release is where CLR falls through half the supply after it has first stood above 80% of a supply of at least 0.3 V. Below about 0.2 V CLR sits near half the supply, and with a load it can cross there, which is no release. Run the benches while you change the cell with
 
@@ -85,31 +87,35 @@ The table gives every corner of `signoff run signoff/cfgpor.toml` on 2026-12-21 
 
 | Corner | Release, DC (V) | Release, 1 us ramp (V) | Release, 1000 us ramp (V) | Pulse, 1 us ramp (ns) | Current (uA) | Glitches, 1 and 1000 us |
 |---|---|---|---|---|---|---|
-| typ | 0.660 | 0.688 | 0.659 | 157 | 4.81 | 0, 0 |
-| slow_cold_high_r | 0.600 | 0.646 | 0.602 | 135 | 3.00 | 0, 0 |
-| slow_cold_low_r | 0.646 | 0.686 | 0.647 | 172 | 4.96 | 0, 0 |
-| slow_hot_high_r | 0.676 | 0.711 | 0.678 | 196 | 4.36 | 0, 0 |
-| slow_hot_low_r | 0.779 | 0.811 | 0.780 | 288 | 7.17 | 0, 0 |
-| fast_cold_high_r | 0.588 | 0.613 | 0.588 | 86 | 3.68 | 0, 0 |
-| fast_cold_low_r | 0.648 | 0.669 | 0.649 | 128 | 6.09 | 0, 0 |
-| fast_hot_high_r | 0.651 | 0.680 | 0.651 | 136 | 5.39 | 0, 0 |
-| fast_hot_low_r | 0.765 | 0.791 | 0.765 | 221 | 8.88 | 0, 0 |
+| typ | 0.658 | 0.719 | 0.659 | 182 | 4.66 | 0, 0 |
+| slow_cold_high_r | 0.643 | 0.731 | 0.651 | 214 | 2.65 | 0, 0 |
+| slow_cold_low_r | 0.715 | 0.787 | 0.721 | 266 | 4.15 | 0, 0 |
+| slow_hot_high_r | 0.731 | 0.792 | 0.731 | 271 | 3.97 | 0, 0 |
+| slow_hot_low_r | 0.888 | 0.930 | 0.889 | 398 | 6.09 | 0, 0 |
+| fast_cold_high_r | 0.528 | 0.597 | 0.530 | 74 | 3.97 | 0, 0 |
+| fast_cold_low_r | 0.602 | 0.657 | 0.604 | 119 | 6.27 | 0, 0 |
+| fast_hot_high_r | 0.603 | 0.658 | 0.604 | 120 | 5.75 | 0, 0 |
+| fast_hot_low_r | 0.757 | 0.799 | 0.757 | 227 | 8.93 | 0, 0 |
 
-A third bench, benches/cfgpor_powerup.sp, powers up what cfgpor_1 is for. cfgpor_1 drives a buf_4, the buf_4 drives the CLR of four cfglatch_1 with WE low, and their Q and QN drive the selects of one cfgmux4_1 whose four inputs follow the supply in sine waves of different periods. The supply ramps from 0 V in 1 us and in 1000 us, and every netlist is the extracted one. signoff extracts cfgpor_1 itself, and it reads buf_4, cfglatch_1 and cfgmux4_1 from build/extracted (its `spice.include`), where `make extract` leaves them as `signoff extract signoff/wo.toml` writes them. Those cells need the taps of the library's own configuration for their LVS, so run `make extract` before `signoff run signoff/cfgpor.toml`. While CLR is high, 100 nA is fed into each latch's storage node towards 1, so that only a clear can leave Q low, and the current ends as CLR falls. The bench prints the latches whose Q is high when CLR falls (latches_set, at most 0) and the supply current 1 us later (idd_after_ua, at most 12 uA). It then runs again with the latches' CLR tied low, which must leave all four Q high (control_latches_set). 1 nA, the bias of latch_ramp, left the control latches low at ff and 125 C, where the latch's leakage won through a 1 us ramp. The table gives every corner of the same run.
+A third bench, benches/cfgpor_powerup.sp, powers up what cfgpor_1 is for, with CLR loaded as in wo_tile. CLR drives a buf_4, a buf_1, an inv_1 and the S pin of a cfgmux2_1, as por_clr does in the tile. The buf_4 drives the CLR of four cfglatch_1 with WE and D low, and the two gates on CLR of twelve more, drawn as in the extracted cfglatch_1. Capacitors add the wire of por_clr (6.5 fF), of the buf_4's output (27 fF) and of the CLR port (3 fF), which is at least what the SPEF of `make block` gives those nets. The four latches drive the selects of one cfgmux4_1 whose inputs follow the supply in sine waves of different periods, and four control latches with CLR tied low run beside them. The supply ramps from 0 V in 1 us and in 1000 us, and every netlist is the extracted one. signoff extracts cfgpor_1 itself, and it reads the other cells from build/extracted (its `spice.include`), where `make extract` leaves them as `signoff extract signoff/wo.toml` writes them. Those cells need the taps of the library's own configuration for their LVS, so run `make extract` before `signoff run signoff/cfgpor.toml`.
+
+Below 0.35 V and while CLR is high, 100 nA is fed into each latch's storage node towards 1, so that every latch wakes set and only a clear can leave Q low, and the current ends as CLR falls. 1 nA, the bias of latch_ramp, left the control latches low at ff and 125 C, where the latch's leakage won through a 1 us ramp. The bench prints the latches whose Q is high when CLR falls or 1 us later (latches_set, at most 0), the control latches whose Q is (control_latches_set, all four) and the supply current 1 us after CLR falls (idd_after_ua, at most 12 uA). When CLR never stood above 80% of the supply, the latches saw no clear and are read at the end of the run. The row latches_cleared_mismatch runs the 1 us ramp in 30 mismatch samples at slow_cold_high_r and slow_cold_low_r. The table gives every corner of the same run.
 
 | Corner | Latches set, 1 us | Control set, 1 us | Current after, 1 us (uA) | Latches set, 1000 us | Control set, 1000 us | Current after, 1000 us (uA) |
 |---|---|---|---|---|---|---|
-| typ | 0 | 4 | 4.81 | 0 | 4 | 2.53 |
-| slow_cold_high_r | 0 | 4 | 2.99 | 0 | 4 | 0.85 |
-| slow_cold_low_r | 0 | 4 | 4.98 | 0 | 4 | 1.24 |
-| slow_hot_high_r | 0 | 4 | 4.38 | 0 | 4 | 2.59 |
-| slow_hot_low_r | 0 | 4 | 7.19 | 0 | 4 | 4.74 |
-| fast_cold_high_r | 0 | 4 | 3.68 | 0 | 4 | 1.23 |
-| fast_cold_low_r | 0 | 4 | 6.09 | 0 | 4 | 2.09 |
-| fast_hot_high_r | 0 | 4 | 5.57 | 0 | 4 | 2.74 |
-| fast_hot_low_r | 0 | 4 | 9.05 | 0 | 4 | 5.18 |
+| typ | 0 | 4 | 4.65 | 0 | 4 | 1.96 |
+| slow_cold_high_r | 0 | 4 | 2.64 | 0 | 4 | 1.11 |
+| slow_cold_low_r | 0 | 4 | 4.16 | 0 | 4 | 2.08 |
+| slow_hot_high_r | 0 | 4 | 3.99 | 0 | 4 | 2.31 |
+| slow_hot_low_r | 0 | 4 | 6.14 | 0 | 4 | 4.63 |
+| fast_cold_high_r | 0 | 4 | 3.97 | 0 | 4 | 1.07 |
+| fast_cold_low_r | 0 | 4 | 6.26 | 0 | 4 | 2.03 |
+| fast_hot_high_r | 0 | 4 | 6.13 | 0 | 4 | 2.46 |
+| fast_hot_low_r | 0 | 4 | 9.32 | 0 | 4 | 4.74 |
 
-The release at typ is checked against a hand calculation in tests/cfgpor.test, from square-law fits of MD, MN1 and MP1 and the resistor's sheet resistance. On the schematic the bench gives 0.660 V, within 10% of the calculated 0.682 V, and 4.81 uA at the full supply against 4.88 uA for the supply over the resistor. The same test runs the bench with its edge swapped (CLR rising on a falling supply), which gives 0.546 V and falls outside that band.
+In the same run every latch is cleared in all 30 mismatch samples at slow_cold_high_r and at slow_cold_low_r on the 1 us ramp (latches_cleared_mismatch). CLR falls 656 to 711 ns into the ramp at slow_cold_high_r and 702 to 762 ns at slow_cold_low_r, so at a supply of 0.71 V or more.
+
+The release at typ is checked against a hand calculation in tests/cfgpor.test, from square-law fits of MD, MN1 and MP1 and the resistor's sheet resistance. On the schematic the bench gives 0.658 V, within 10% of the calculated 0.669 V, and 4.66 uA at the full supply against 4.53 uA for the resistor's current into the diode and the mirrored current. The same test runs the bench with its edge swapped (CLR rising on a falling supply), which gives 0.446 V and falls outside that band.
 
 ### Write strobe
 
@@ -366,11 +372,11 @@ Everything that is not built or not met yet is listed in signoff/pending, one ro
 | tie_1 | 4 sites, 1.92 x 2.94 um, 5.6448 um2, 38.9% of sg13g2_tiehi and sg13g2_tielo together (no target) | the same |
 | buf_1 | 4 sites, 1.92 x 2.94 um, 5.6448 um2, 77.8% of sg13g2_buf_1 (no target) | the same |
 | buf_4 | 8 sites, 3.84 x 2.94 um, 11.2896 um2, 77.8% of sg13g2_buf_4 (no target) | the same |
-| cfgpor_1 | 70 sites, 33.60 x 2.94 um, 98.784 um2, no kit cell. Release from 0.588 to 0.811 V and at most 8.88 uA over nine corners | the same, and `signoff run signoff/cfgpor.toml` on 2026-12-21 |
+| cfgpor_1 | 82 sites, 39.36 x 2.94 um, 115.7184 um2, no kit cell. Release from 0.528 to 0.930 V and at most 8.93 uA over nine corners, and every latch cleared in 30 mismatch samples at ss and -40 C on the 1 us ramp | the same, and `signoff run signoff/cfgpor.toml` on 2026-12-21 |
 | late clock that a cfgsff_1 chain tolerates | 185 ps at typ, 305 ps at slow | `signoff run signoff/wo.toml`, figure sff_chain.skew_ps |
 | tap pitch | 84 sites clean, 85 sites LU.a | `make study` |
 | transients per deck | cfglatch_1 757 at typ and 754 at slow, cfgmux4_1 880, cfgsff_1 510 and 507, cfgmux2_1 245, inv_1 52, tie_1 1, buf_1 52, buf_4 52, cfgpor_1 1 (counted at most 1,185, 880, 930, 245, 52, 1, 52, 52 and 1, ceiling 1,300) | `make char` on 2026-12-21 |
-| wo_tile, routed | 261 instances with cfgpor_1, core 44.16 x 41.16 um at 60% utilisation, DRC clean and LVS matched; chain hold slack 0.190 ns at typ and 0.306 ns at slow through a clock tree of three buf_4, with 0.003 ns of skew at typ and no hold buffer | `make block` and `signoff run` on 2026-12-21, doc/block.md |
+| wo_tile, routed | 293 instances with cfgpor_1, core 44.64 x 44.10 um at 56% utilisation, DRC clean and LVS matched; chain hold slack 0.190 ns at typ and 0.305 ns at slow through a clock tree of three buf_4, with 0.003 ns of skew at typ and no hold buffer | `make block` and `signoff run` on 2026-12-21, doc/block.md |
 
 The main delay of each cell with an arc at typ is given below next to the same arc of its nearest kit cell, at the kit's second slew (96.6 ps) and a 10 fF load, interpolated in each table. The table is the output of `tclsh scripts/delays.tcl lib/wo_typ_1p20V_25C.lib` with the kit's typ Liberty, for the Liberty that `make char` wrote on 2026-12-20 and that is committed in lib/.
 

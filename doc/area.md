@@ -11,7 +11,7 @@ The table compares every drawn wo cell with its nearest cell of the kit's sg13g2
 | cfglatch_1 | 13 | 6.24 x 2.94 | 18.3456 | sg13g2_dlhq_1 | 8.16 x 3.78 | 30.8448 | 59.5% | at most 75% (23.1336 um2) | yes |
 | cfgmux2_1 | 9 | 4.32 x 2.94 | 12.7008 | sg13g2_mux2_1 | 4.80 x 3.78 | 18.1440 | 70.0% | at most 85% (15.4224 um2) | yes |
 | cfgmux4_1 | 18 | 8.64 x 2.94 | 25.4016 | sg13g2_mux4_1 | 10.08 x 3.78 | 38.1024 | 66.7% | at most 85% (32.38704 um2) | yes |
-| cfgpor_1 | 70 | 33.60 x 2.94 | 98.7840 | none |  |  |  | none |  |
+| cfgpor_1 | 82 | 39.36 x 2.94 | 115.7184 | none |  |  |  | none |  |
 | cfgsff_1 | 15 | 7.20 x 2.94 | 21.1680 | sg13g2_dfrbpq_1 | 12.96 x 3.78 | 48.9888 | 43.2% | none |  |
 | fill_1 | 1 | 0.48 x 2.94 | 1.4112 | sg13g2_fill_1 | 0.48 x 3.78 | 1.8144 | 77.8% | none |  |
 | fill_2 | 2 | 0.96 x 2.94 | 2.8224 | sg13g2_fill_2 | 0.96 x 3.78 | 3.6288 | 77.8% | none |  |

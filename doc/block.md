@@ -74,14 +74,14 @@ The followpins must stay as wide as the rails. The wide_followpins fault in sign
 
 ## Results
 
-The figures come from the `make block` run of 2026-12-21 at 01:14 UTC, on the tree of the commit that adds cfgpor_1 to the tile.
+The figures come from the `make block` run of 2026-12-21 at 15:06 UTC, on the tree of the commit that redraws cfgpor_1 with its hold stage.
 
 | Figure | Value |
 |---|---|
-| die | 49.01 x 49.01 um |
-| core | 44.16 x 41.16 um, 1817.6 um2, 14 rows of 92 sites |
-| utilisation | 60% (1086.6 um2 of cells and taps, fill cells not counted) |
-| instances | 261 |
+| die | 49.425 x 49.425 um |
+| core | 44.64 x 44.10 um, 1968.6 um2, 15 rows of 93 sites |
+| utilisation | 56% (1100.7 um2 of cells and taps, fill cells not counted) |
+| instances | 293 |
 
 | Cell | Instances | Of them added by the flow |
 |---|---|---|
@@ -92,14 +92,14 @@ The figures come from the `make block` run of 2026-12-21 at 01:14 UTC, on the tr
 | cfgpor_1 | 1 | |
 | inv_1 | 1 | |
 | tie_1 | 1 | |
-| buf_4 | 6 | 4: three clock buffers and one clock dummy load |
+| buf_4 | 5 | 3: three clock buffers |
 | buf_1 | 7 | 1: the port buffer of CFG_IN |
-| tap_1 | 44 | 44 |
-| fill_4 | 109 | 109 |
-| fill_2 | 27 | 27 |
-| fill_1 | 28 | 28 |
+| tap_1 | 47 | 47 |
+| fill_4 | 133 | 133 |
+| fill_2 | 22 | 22 |
+| fill_1 | 39 | 39 |
 
-cfgpor_1 is 70 sites wide, so the flow's 45% core utilisation gave a core of 92 sites instead of 87. Design repair and timing repair found nothing to mend. Port buffering left the ports that reach a dont-touch buffer or multiplexer alone, and CLK went to the clock tree, so only CFG_IN got a port buffer. The netlist check of that run passed.
+The flow's 45% core utilisation gave a core of 93 sites, which holds cfgpor_1 (82 sites) between the tap_1 at the start of a row and the next one 84 sites along. Design repair and timing repair found nothing to mend. Port buffering left the ports that reach a dont-touch buffer or multiplexer alone, and CLK went to the clock tree, so only CFG_IN got a port buffer. The netlist check of that run passed.
 
 ![Placement of wo_tile](block_placement.png)
 
@@ -111,10 +111,10 @@ block/wo_tile/timing.tcl runs OpenSTA on the routed netlist with the flow's para
 
 | Corner | Chain setup slack | Chain hold slack | Worst setup slack of the tile | Clock insertion delay | Clock skew | Slew at the WE pins | Slew at the CLR pins |
 |---|---|---|---|---|---|---|---|
-| typ | 9.676 ns | 0.190 ns | 1.771 ns (IN[4] to OUT[1]) | 0.186 to 0.188 ns | 0.003 ns | 0.109 ns | 0.063 ns |
-| slow | 9.459 ns | 0.306 ns | 1.648 ns (IN[4] to OUT[1]) | 0.274 to 0.278 ns | 0.004 ns | 0.166 ns | 0.097 ns |
+| typ | 9.673 ns | 0.190 ns | 1.765 ns (IN[4] to OUT[1]) | 0.183 to 0.187 ns | 0.003 ns | 0.107 ns | 0.055 ns |
+| slow | 9.453 ns | 0.305 ns | 1.638 ns (IN[4] to OUT[1]) | 0.269 to 0.275 ns | 0.004 ns | 0.161 ns | 0.085 ns |
 
-These are the values that OpenSTA printed in build/block/timing_typ.rpt and timing_slow.rpt. The insertion delay is the rising clock's network latency to the 16 flip-flops, and the skew the spread of those latencies. The clock tree is two levels of buf_4, one at the root and one for each half of the chain. The worst chain hold path is shift_14 to shift_15 at typ. Its clock-to-Q delay of 0.284 ns was checked against the cfgsff_1 table in lib/wo_typ_1p20V_25C.lib by a bilinear interpolation written apart from OpenSTA: at the clock slew of 0.039 ns and the 14 fF that OpenSTA gives at shift_14/Q, the table gives 0.284 ns. Hold is met with no hold buffer at both corners.
+These are the values that OpenSTA printed in build/block/timing_typ.rpt and timing_slow.rpt. The insertion delay is the rising clock's network latency to the 16 flip-flops, and the skew the spread of those latencies. The clock tree is two levels of buf_4, one at the root and one for each half of the chain. The worst chain hold path is shift_13 to shift_14 at typ. Its clock-to-Q delay of 0.282 ns was checked against the cfgsff_1 table in lib/wo_typ_1p20V_25C.lib by a bilinear interpolation written apart from OpenSTA: at the clock slew of 0.036 ns and the 14 fF that OpenSTA gives at shift_13/Q, the table gives 0.283 ns. Hold is met with no hold buffer at both corners.
 
 ## A long chain
 
