@@ -63,7 +63,7 @@ buf_1 and buf_4 are two inverter stages. buf_1's output stage is the widest sing
 
 ### Power-on clear
 
-cfgpor_1 holds CLR high while the supply ramps up and releases it at about 0.55 to 0.9 V, so every cfglatch_1 wakes cleared and no routing multiplexer has two selects asserted. It draws a few microamperes for as long as the supply is on.
+cfgpor_1 holds CLR high while the supply ramps up and releases it at about 0.55 to 0.9 V, so every cfglatch_1 wakes cleared on a supply that ramps from 0 V in 100 ns to 1000 us, and no routing multiplexer has two selects asserted. It draws a few microamperes for as long as the supply is on. signoff/cfgpor.toml holds the ramps of 1 us and 1000 us. The ramps of 100 ns and 300 ns come from `signoff sim signoff/cfgpor.toml cfgpor_powerup --at ramp_us=0.1,0.3` on 2026-12-21, which cleared every latch at the nine corners, and from the same bench on the 100 ns ramp with `--corner slow_cold_high_r --samples 30`, which cleared every latch in all 30 mismatch samples. Faster ramps have not been simulated.
 
 | Pin | Direction | Function |
 |---|---|---|

@@ -8,7 +8,7 @@ wo_tile is the block in which the library is placed and routed. A chain of 16 cf
 | CFG_IN | input | serial configuration data into shift_0 |
 | CFG_OUT | output | serial data out of shift_15 through cfg_buffer, whose input is also the D of bit_15 |
 | WE | input | write strobe of the select latches, passed to them while CLR is low |
-| CLR | output | the power-on clear, high until the supply passes cfgpor_1's release voltage. The driver of WE must be reset by it |
+| CLR | output | the power-on clear, high until the supply passes cfgpor_1's release voltage on a supply ramp of 100 ns to 1000 us. The driver of WE must be reset by it |
 | IN[7:0] | input | routing inputs. Multiplexer route_j takes IN[2j] to IN[2j+3], modulo 8 |
 | OUT[3:0] | output | routing outputs, OUT[j] from route_j through out_buffer_j |
 
