@@ -1,9 +1,9 @@
 # cfgpor_1
 
-# The resistor takes the right of the cell without NWell or pSD, so the
-# template's implant is hinted over the devices only. A strip of NWell stays
-# along the right side, because a neighbour's PMOS relies on it for NW.c.
-# At 82 sites the cell fits between two tap_1 of a row.
+# The resistor takes the right of the cell without NWell, and the template's
+# pSD is hinted over the devices and around the resistor. A strip of NWell
+# stays along the right side, because a neighbour's PMOS relies on it for
+# NW.c. At 82 sites the cell fits between two tap_1 of a row.
 set sites 82
 set devices 15.20
 wo::template dense7 -sites $sites -psd no
@@ -14,18 +14,6 @@ wo::erase nwell [list $devices [wo::template::get well_edge] [expr {$width - $st
 # substrate tie for sub, and NWell tie for VDD with pSD over the devices
 wo::pin sub [wo::sub_tie]
 wo::vdd_tie $devices
-
-# pSD along the whole top edge, 0.31 um tall and 0.31 um above the
-# resistor's pSD, so that the implant runs on along the row as every other
-# cell's does. Islands of pSD at the ends of the resistor met those of a
-# neighbouring row in pSD necks. The band reaches 0.14 um over the edge,
-# into the pSD of the flipped row above, because the resistor leaves no room
-# below it.
-wo::hint psd [list [expr {-[wo::template::get psd_side]}] 2.77 [expr {$width + [wo::template::get psd_side]}] 3.08]
-
-# pSD down to the NWell edge at the right side, as at the left, so that a
-# neighbour's pSD joins it over the full height
-wo::hint psd [list [expr {$width - 0.30}] [wo::template::get well_edge] [expr {$width + [wo::template::get psd_side]}] 3.08]
 
 # Output inverter MN2 and MP2 on b: CLR, then the supplies
 wo::device nmos -w 0.30 -x 1.455 -y 0.31
@@ -119,3 +107,18 @@ wo::rect metal1 [lindex $left1 0] [lindex $left1 1] [lindex $left1 2] [lindex $l
 wo::rect metal1 [lindex $right1 0] [lindex $right1 1] [lindex $right2 2] [lindex $right2 3]
 wo::rect metal1 [lindex $left2 0] [lindex $left2 1] [lindex $left3 2] [lindex $left3 3]
 wo::strap [expr {([lindex $right3 0] + [lindex $right3 2]) / 2.0}] [lindex $right3 1] 2.94
+
+# pSD along the whole top edge, pSD.a tall and EXTB.c above the resistor's
+# pSD, so that the implant runs on along the row as every other cell's does.
+# Islands of pSD at the ends of the resistor met those of a neighbouring row
+# in pSD necks. The band reaches 0.14 um over the edge, into the pSD of the
+# flipped row above, because the resistor leaves no room below it.
+set resistor_top [expr {[lindex [wo::device::extent [dict get $bars poly]] 3] + [wo::template::rule Rhi_e]}]
+set band [wo::snap [expr {$resistor_top + [wo::template::rule EXTB_c]}]]
+set band_top [wo::snap [expr {$band + [wo::template::rule pSD_a]}]]
+set side [wo::template::get psd_side]
+wo::hint psd [list [expr {-$side}] $band [expr {$width + $side}] $band_top]
+
+# pSD down to the NWell edge at the right side, as at the left, so that a
+# neighbour's pSD joins it over the full height
+wo::hint psd [list [expr {$width - 0.30}] [wo::template::get well_edge] [expr {$width + $side}] $band_top]
